@@ -1,0 +1,62 @@
+RUTIN band-pass Q with f0 set to 5 Hz
+.include ../circuit/rutin_filter.spice
+
+.param vdd=1.8
+* reference scaled from 13 Hz to 5 Hz
+.param iref27={150p*5/13}
+.param range_level=0 k2_level=0 k1_level=1 k0_level=0
+
+.option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
+* from the nodesets the filter's operating point can take more than the default 100 newton steps
+.option itl1=2000
+.nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39
+
+vdd vdd 0 {vdd}
+vrange range 0 {range_level*vdd}
+vk2 k2 0 {k2_level*vdd}
+vk1 k1 0 {k1_level*vdd}
+vk0 k0 0 {k0_level*vdd}
+
+* ptat reference
+bref vdd iref i = {iref27}*(temper+273.15)/300.15
+
+* previous stage
+erest rest 0 xdut.vq 0 1
+isig rest src dc 0 ac 1
+vsrc src iin 0
+rsrc iin rest 10G
+
+xdut vdd 0 iin iref range k2 k1 k0 ilp ihp ibp inotch iap rutin_filter
+
+* next stages
+vlp ilp 0 {vdd/2}
+vhp ihp 0 {vdd/2}
+vbp ibp 0 {vdd/2}
+vnotch inotch 0 {vdd/2}
+vap iap 0 {vdd/2}
+
+.control
+* a zero optran step turns the transient fallback off, so a failed operating point stops the run
+optran 1 1 1 0 0 0
+
+op
+let offset_bp_mv = 1000*(v(xdut.cbp) - v(xdut.vq))
+let offset_lp_mv = 1000*(v(xdut.clp) - v(xdut.vq))
+print offset_bp_mv offset_lp_mv
+
+* peak frequency from the -0.1 dB crossings, finer than the sweep's grid
+ac dec 500 0.5 500
+let bp_db = db(i(vbp))
+meas ac bp_peak_db max bp_db
+let near_top = bp_peak_db - 0.1
+let half_power = bp_peak_db - 3.0103
+meas ac f_top_lo when bp_db=$&near_top rise=1
+meas ac f_top_hi when bp_db=$&near_top fall=1
+meas ac f_half_lo when bp_db=$&half_power rise=1
+meas ac f_half_hi when bp_db=$&half_power fall=1
+let f0_hz = sqrt(f_top_lo*f_top_hi)
+let q = f0_hz/(f_half_hi - f_half_lo)
+let gain_db = bp_peak_db
+print f0_hz q gain_db
+.endc
+.end

@@ -1,0 +1,61 @@
+RUTIN low-pass step response of the two-integrator loop
+.include ../circuit/rutin_filter.spice
+.include fullscale.inc
+
+.param vdd=1.8
+.param iref27=150p
+.param range_level=0 k2_level=0 k1_level=1 k0_level=0
+.param istep={0.1*fs_rms}
+
+.option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
+* from the nodesets the filter's operating point can take more than the default 100 newton steps
+.option itl1=2000
+.nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39
+
+vdd vdd 0 {vdd}
+vrange range 0 {range_level*vdd}
+vk2 k2 0 {k2_level*vdd}
+vk1 k1 0 {k1_level*vdd}
+vk0 k0 0 {k0_level*vdd}
+
+* ptat reference
+bref vdd iref i = {iref27}*(temper+273.15)/300.15
+
+* previous stage, a step with a 1 ms edge
+* op takes the dc value, the step's final level, while the transient starts from the pulse's first level
+erest rest 0 xdut.vq 0 1
+isig rest src dc {istep} pulse(0 {istep} 100m 1m 1m 10 20)
+vsrc src iin 0
+rsrc iin rest 10G
+
+xdut vdd 0 iin iref range k2 k1 k0 ilp ihp ibp inotch iap rutin_filter
+
+* next stages
+vlp ilp 0 {vdd/2}
+vhp ihp 0 {vdd/2}
+vbp ibp 0 {vdd/2}
+vnotch inotch 0 {vdd/2}
+vap iap 0 {vdd/2}
+
+.control
+* a zero optran step turns the transient fallback off, so a failed operating point stops the run
+optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
+
+op
+let lp = i(vlp)
+wrdata step_op.txt lp
+
+* earlier results go, so that a failed transient leaves nothing to write
+destroy all
+save i(vsrc) i(vlp) v(xdut.cbp) v(xdut.clp) v(xdut.vq)
+tran 0.5m 1.5 0 0.5m
+let offset_bp_mv = 1000*(v(xdut.cbp)[0] - v(xdut.vq)[0])
+let offset_lp_mv = 1000*(v(xdut.clp)[0] - v(xdut.vq)[0])
+print offset_bp_mv offset_lp_mv
+let iin = i(vsrc)
+let lp = i(vlp)
+wrdata step_tran.txt iin lp
+.endc
+.end

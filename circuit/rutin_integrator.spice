@@ -1,0 +1,34 @@
+
+.subckt rutin_integrator vdd vss vin vout vq vbn vbp vcn pre
+* i_c = 2*I0*sinh(vin/UT)/cosh(vout/UT)
+xnum vin x vbn vbp vss rutin_sn
+xden vout d vbn vbp vcn vss rutin_cp
+xmd vdd vss x d vout vq vbn vbp rutin_muldiv
+
+* integration capacitor, ten units
+xc0 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc1 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc3 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc4 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc5 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc6 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc7 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc8 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xc9 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+
+* precharge: a diode pair ten times the unit settles vout to vq in about 1 ms
+* a unit pair keeps pq at vq when off, so the small pass switch sees almost no vds
+xun pq pq vbn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xup pq pq vbp vbp sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xpn pq gn vbn vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=46.4 as=46.4 pd=161.16 ps=161.16
+xpp pq gp vbp vbp sky130_fd_pr__pfet_01v8 w=80 l=8 ad=46.4 as=46.4 pd=161.16 ps=161.16
+xgn gn pre pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xgp gp pre pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xon gn preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xop gp pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+* minimum pass switch, so its junction leaks far less than the wide pair would
+xt vout pre pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xin preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xip preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+.ends rutin_integrator

@@ -1,0 +1,29 @@
+import numpy as np
+import pytest
+
+ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def write_wrdata(path, columns):
+    """Write {name: values} as ngspice's wrdata does with wr_vecnames and wr_singlescale; the first is the scale."""
+    names = list(columns)
+    table = np.column_stack([np.broadcast_to(np.asarray(columns[name], float), np.shape(columns[names[0]])) for name in names])
+    lines = [" " + "".join(f"{name:<18}" for name in names)]
+    lines += [" " + " ".join(f"{value: .10e}" for value in row) + " " for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    """A run folder as signoff gives it to a post script."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def uneven_time(stop, seed=1, shortest=0.05e-3, longest=0.5e-3):
+    """Time points with the uneven steps of an ngspice transient, from 0 to stop."""
+    steps = np.random.default_rng(seed).uniform(shortest, longest, int(2 * stop / shortest))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)

@@ -1,0 +1,116 @@
+"""The bench decks and their post scripts, run through ngspice on the behavioural stand-in."""
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+# the start-up file that signoff gives ngspice on this kit
+INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+TROUBLE = re.compile(r"(?im)^\s*(error|warning)\b|aborted|failed|transient op|timestep too small")
+
+
+def on_standin(deck, filter_text=None):
+    """The deck with the stand-in in place of the transistor filter, and the full scale found from anywhere."""
+    text = (ROOT / "bench" / deck).read_text()
+    standin = CASES / "standin_filter.spice"
+    text, found = re.subn(r"(?m)^\.include \.\./circuit/rutin_filter\.spice$", f".include {standin}", text)
+    assert found == 1, f"{deck} does not include the filter as expected"
+    text = re.sub(r"(?m)^\.include fullscale\.inc$", f".include {ROOT / 'bench' / 'fullscale.inc'}", text)
+    return text
+
+
+def simulate(folder, text):
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text(INIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if match := FIGURE.match(line.strip()):
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found
+
+
+def run_bench(bench, folder):
+    """{figure: value} of a bench, each figure printed exactly once by the deck or its post script."""
+    code, log = simulate(folder, on_standin(f"{bench}.sp"))
+    assert code == 0, log[-2000:]
+    assert not TROUBLE.search(log), TROUBLE.search(log)[0]
+    printed = figures(log)
+    post = {"twotone", "function", "step", "startup"}
+    if bench in post:
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+        done = subprocess.run([sys.executable, "-m", f"measure.{bench}"], cwd=ROOT, env=environment, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        for name, values in figures(done.stdout).items():
+            printed.setdefault(name, []).extend(values)
+    for name, values in printed.items():
+        assert len(values) == 1, f"{name} printed {len(values)} times"
+    assert abs(printed["offset_bp_mv"][0]) < 1 and abs(printed["offset_lp_mv"][0]) < 1
+    return {name: values[0] for name, values in printed.items()}
+
+
+def test_ac(tmp_path):
+    found = run_bench("ac", tmp_path)
+    assert found["f0_hz"] == pytest.approx(13, abs=0.5)
+    assert found["q"] == pytest.approx(2, abs=0.1)
+    assert found["f0_ratio"] == pytest.approx(10, abs=0.3)
+    assert found["q_k1"] == pytest.approx(3, abs=0.15)
+    assert found["q_k4"] == pytest.approx(1.2, abs=0.06)
+    assert found["gain_db"] == pytest.approx(0, abs=0.5)
+
+
+def test_ac5(tmp_path):
+    found = run_bench("ac5", tmp_path)
+    assert found["f0_hz"] == pytest.approx(5, abs=0.2)
+    assert found["q"] == pytest.approx(2, abs=0.1)
+
+
+def test_twotone(tmp_path):
+    found = run_bench("twotone", tmp_path)
+    assert 0.05 < found["imd3_pct"] < 1
+    assert found["snr_db"] > 50
+    assert found["sig_pa"] == pytest.approx(131, rel=0.05)
+
+
+def test_function(tmp_path):
+    found = run_bench("function", tmp_path)
+    assert found["outputs_ok"] == 5
+    assert found["f0_hz"] == pytest.approx(13, abs=0.5)
+
+
+def test_step(tmp_path):
+    found = run_bench("step", tmp_path)
+    assert found["settled"] == 1
+    assert 100 < found["settle_ms"] < 300
+    assert found["step_pa"] == pytest.approx(15, rel=0.03)
+
+
+def test_startup(tmp_path):
+    found = run_bench("startup", tmp_path)
+    assert found["settled"] == 1 and found["offsets_ok"] == 1
+    assert found["settle_ms"] < 500
+
+
+def test_power(tmp_path):
+    # 4.5 nA of the stand-in's own and the 150 pA reference, both from 1.8 V
+    assert run_bench("power", tmp_path)["power_nw"] == pytest.approx(1.8 * 4.65, rel=0.01)
+
+
+def test_failed_operating_point_stops_the_run(tmp_path):
+    # a node held by capacitors alone has no dc solution; ngspice's transient fallback would hide that
+    text = on_standin("ac.sp").replace("xdut vdd 0 iin", "cfloat1 floating 0 1p\ncfloat2 floating vdd 1p\nxdut vdd 0 iin")
+    code, log = simulate(tmp_path, text)
+    assert "Transient op" not in log
+    assert re.search(r"(?m)^Error: The operating point could not be simulated", log)
+    assert "offset_bp_mv" not in figures(log)

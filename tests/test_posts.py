@@ -1,0 +1,186 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, uneven_time, write_wrdata
+from measure import MeasureError, function, startup, step, twotone
+
+F0, Q = 12.2, 2.1
+SWEEP = np.logspace(0, np.log10(2000), 1652)
+
+
+def responses(frequency, ap_sign=1.0, bp_scale=1.0):
+    """The five outputs of an ideal biquad over its input, at s = j*2*pi*f."""
+    s, w0 = 2j * np.pi * np.asarray(frequency), 2 * np.pi * F0
+    den = s * s + (w0 / Q) * s + w0 * w0
+    return {
+        "lp": w0 * w0 / den,
+        "hp": s * s / den,
+        "bp": bp_scale * (w0 / Q) * s / den,
+        "notch": (s * s + w0 * w0) / den,
+        "ap": ap_sign * (s * s - (w0 / Q) * s + w0 * w0) / den,
+    }
+
+
+def write_function_run(folder, drive=F0, **changes):
+    write_wrdata(folder / "function_ac.txt", {"frequency": SWEEP, "bp": np.abs(responses(SWEEP, **changes)["bp"])})
+    time = uneven_time(2.0)
+    peak, w = 106e-12, 2 * np.pi * drive
+    columns = {"time": time, "iin": peak * np.sin(w * time)}
+    decay = np.exp(-np.pi * F0 / Q * time) * np.cos(2 * np.pi * F0 * time)
+    for name, gain in responses(drive, **changes).items():
+        columns[name] = peak * np.abs(gain) * np.sin(w * time + np.angle(gain)) + 30e-12 * decay + 2e-12
+    write_wrdata(folder / "function_tran.txt", columns)
+
+
+def test_function_passes_an_ideal_biquad(run_folder):
+    write_function_run(run_folder)
+    figures = function.measure()
+    assert figures["f0_hz"] == pytest.approx(F0, rel=1e-3)
+    assert figures["q"] == pytest.approx(Q, rel=3e-3)
+    assert figures["lp_db"] == pytest.approx(20 * np.log10(Q), abs=0.01)
+    assert figures["hp_db"] == pytest.approx(20 * np.log10(Q), abs=0.01)
+    assert figures["bp_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["notch_db"] < -40
+    assert abs(figures["ap_deg"]) == pytest.approx(180, abs=0.5)
+    assert figures["outputs_ok"] == 5
+
+
+def test_function_catches_a_doubled_band_pass(run_folder):
+    write_function_run(run_folder, bp_scale=2.0)
+    figures = function.measure()
+    assert figures["bp_db"] == pytest.approx(6.02, abs=0.02)
+    assert figures["outputs_ok"] == 4
+
+
+def test_function_catches_an_all_pass_of_the_wrong_sign(run_folder):
+    write_function_run(run_folder, ap_sign=-1.0)
+    figures = function.measure()
+    assert abs(figures["ap_deg"]) < 1
+    assert figures["outputs_ok"] == 4
+
+
+def test_function_refuses_a_tone_off_the_peak(run_folder):
+    write_function_run(run_folder, drive=1.03 * F0)
+    with pytest.raises(MeasureError, match="ac peak"):
+        function.measure()
+
+
+@pytest.mark.parametrize("lower_pct, upper_pct", [(0.5, 0.8), (0.8, 0.5)])
+def test_twotone_figures(run_folder, lower_pct, upper_pct):
+    frequency = np.logspace(np.log10(0.5), np.log10(50), 201)
+    write_wrdata(run_folder / "twotone_noise.txt", {"frequency": frequency, "onoise": np.full_like(frequency, 4e-13), "rsense": 1e6})
+    time = uneven_time(2.0)
+    bp = 130e-12 * np.sin(2 * np.pi * 11 * time) + 120e-12 * np.sin(2 * np.pi * 12 * time + 1)
+    bp += 1.25e-12 * (lower_pct * np.sin(2 * np.pi * 10 * time) + upper_pct * np.cos(2 * np.pi * 13 * time)) + 3e-12
+    write_wrdata(run_folder / "twotone_tran.txt", {"time": time, "bp": bp})
+
+    figures = twotone.measure()
+    signal, noise = np.sqrt((130**2 + 120**2) / 2), 4e-13 * np.sqrt(49.5) / 1e6 * 1e12
+    assert figures["imd3_pct"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["sig_pa"] == pytest.approx(signal, rel=1e-4)
+    assert figures["noise_pa"] == pytest.approx(noise, rel=1e-6)
+    assert figures["snr_db"] == pytest.approx(20 * np.log10(signal / noise), abs=1e-3)
+
+
+def low_pass_step(time, start):
+    """Unit step response of the ideal biquad's low-pass from start."""
+    alpha, w0 = np.pi * F0 / Q, 2 * np.pi * F0
+    wd = np.sqrt(w0 * w0 - alpha * alpha)
+    after = np.maximum(time - start, 0)
+    return np.where(time > start, 1 - np.exp(-alpha * after) * (np.cos(wd * after) + alpha / wd * np.sin(wd * after)), 0.0)
+
+
+def write_step_run(folder, final, lp):
+    time = uneven_time(1.5)
+    write_wrdata(folder / "step_op.txt", {"vdd": 1.8, "lp": final})
+    drive = 15e-12 * np.clip((time - 0.1) / 1e-3, 0, 1)
+    write_wrdata(folder / "step_tran.txt", {"time": time, "iin": drive, "lp": lp(time)})
+
+
+def test_step_settles_as_the_biquad_does(run_folder):
+    write_step_run(run_folder, 2e-12 + 14.8e-12, lambda time: 2e-12 + 14.8e-12 * low_pass_step(time, 0.1005))
+    dense = np.linspace(0.1, 1.5, 2_000_001)
+    expected = dense[np.nonzero(np.abs(low_pass_step(dense, 0.1005) - 1) > 0.02)[0][-1]] - 0.1
+    figures = step.measure()
+    assert figures["settle_ms"] == pytest.approx(1e3 * expected, abs=0.2)
+    assert figures["settled"] == 1
+    assert figures["step_pa"] == pytest.approx(14.8, rel=1e-6)
+
+
+def test_step_that_rings_on_reports_the_record(run_folder):
+    write_step_run(run_folder, 14.8e-12, lambda time: 14.8e-12 * (1 + 0.2 * np.sin(2 * np.pi * F0 * time)) * (time > 0.1))
+    figures = step.measure()
+    assert figures["settled"] == 0
+    assert figures["settle_ms"] == pytest.approx(1400, abs=0.6)
+
+
+def write_startup_run(folder, slow="lp", end_offset=1e-3):
+    time = uneven_time(0.8)
+    quiescent = {"lp": 2e-12, "hp": -1e-12, "bp": 0.5e-12, "notch": 1e-12, "ap": 1.5e-12}
+    write_wrdata(folder / "startup_op.txt", {"vdd": 1.8, **quiescent, "iref": 150e-12})
+    columns = {"time": time}
+    for name, level in quiescent.items():
+        amplitude, tau = (2e-9, 0.05) if name == slow else (1e-9, 0.03)
+        columns[name] = level + amplitude * np.exp(-time / tau)
+    columns["offset_bp"] = end_offset + 0.4 * np.exp(-time / 0.01)
+    columns["offset_lp"] = 0.4 * np.exp(-time / 0.01)
+    write_wrdata(folder / "startup_tran.txt", columns)
+    return time[0]
+
+
+@pytest.mark.parametrize("slow", ["lp", "ap"])
+def test_startup_takes_the_slowest_output(run_folder, slow):
+    start = write_startup_run(run_folder, slow)
+    figures = startup.measure()
+    assert figures["settle_ms"] == pytest.approx(1e3 * (0.05 * np.log(2e-9 / 3e-12) - start), abs=0.05)
+    assert figures["settled"] == 1 and figures["offsets_ok"] == 1
+
+
+def test_startup_with_a_hung_integrator_reports_the_record(run_folder):
+    write_startup_run(run_folder, end_offset=25e-3)
+    figures = startup.measure()
+    assert figures["settle_ms"] == pytest.approx(800, abs=0.01)
+    assert figures["offsets_ok"] == 0
+    assert figures["end_offset_bp_mv"] == pytest.approx(25, abs=0.01)
+
+
+def run_post(module, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_post_prints_each_figure_once(tmp_path):
+    write_step_run(tmp_path, 14.8e-12, lambda time: 14.8e-12 * low_pass_step(time, 0.1005))
+    done = run_post("measure.step", tmp_path)
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert sorted(names) == ["settle_ms", "settled", "step_pa"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "cut", "garbled"])
+def test_post_fails_on_a_damaged_record(tmp_path, damage):
+    write_step_run(tmp_path, 14.8e-12, lambda time: 14.8e-12 * low_pass_step(time, 0.1005))
+    record = tmp_path / "step_tran.txt"
+    text = record.read_text()
+    if damage == "missing":
+        record.unlink()
+    elif damage == "cut":
+        record.write_text(text[: len(text) // 2 - 7])
+    else:
+        lines = text.split("\n")
+        lines[100] = lines[100].replace("e-", "x-", 1)
+        record.write_text("\n".join(lines))
+    done = run_post("measure.step", tmp_path)
+    assert done.returncode != 0
+    assert "settle_ms" not in done.stdout
+    assert "measurement failed" in done.stderr
+
+
+def test_post_fails_without_a_run_folder():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, "-m", "measure.twotone"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and done.stdout == ""
