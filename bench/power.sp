@@ -6,6 +6,8 @@ RUTIN idle supply power, reference included
 .param range_level=0 k2_level=0 k1_level=1 k0_level=0
 
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
+* trapezoidal integration rings on the held outputs, a constant +-60 pA from step to step
+.option method=gear
 * from the nodesets the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
 .nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39

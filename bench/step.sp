@@ -8,6 +8,8 @@ RUTIN low-pass step response of the two-integrator loop
 .param istep={0.1*fs_rms}
 
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
+* trapezoidal integration rings on the held outputs, a constant +-60 pA from step to step
+.option method=gear
 * from the nodesets the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
 .nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39

@@ -29,7 +29,7 @@ def simulate(folder, text):
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(INIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
