@@ -5,8 +5,8 @@ SIM := signoff sim $(CONFIG)
 .PHONY: typ corners core model datasheet test signoff clean
 
 typ:
-	$(SIM) ac --corner $(CORNER)
-	$(SIM) twotone --corner $(CORNER)
+	$(SIM) ac --corner $(CORNER) --samples 0
+	$(SIM) twotone --corner $(CORNER) --samples 0
 
 test:
 	python3 -m pytest -q tests

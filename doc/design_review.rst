@@ -18,25 +18,25 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - high
      - The function bench runs its own ac analysis first, drives the transient at the f0 it measured and judges LP and HP against the Q it measured.
      - rows function_typ and function
-     - STATUS1
+     - closed: function met at tt, ss_cold and ff_hot (single-bench runs); the CI run confirms
    * - 2
      - Both integration capacitors start at 0 V and slew toward vq at about I0, which takes longer than the 500 ms start-up row.
      - high
      - The bias block holds pre high after power-up. Each integrator then settles its output to vq through a local diode pair ten times the unit size, enabled only while pre is high.
      - row startup, supply ramp from 0 V with every capacitor discharged
-     - STATUS2
+     - closed: startup 258 ms at tt, 262 ms at ss_cold, 248 ms at ff_hot
    * - 3
      - An unweighted BP output has a gain of 1/K (+6 dB) at f0.
      - high
      - BP and the BP term of AP are expanders biased from the K lines (vkn, vkp), eight expanders in all.
      - rows gain and gain_mismatch, the BP and AP checks of function
-     - STATUS3
+     - closed: gain +0.43 to +0.63 dB at the corners; gain_mismatch still open
    * - 4
      - The noise budget counted only the BP expander and fell short of 50 dB.
      - high
      - I0 = 150 pA and C near 95 pF per integrator, with full scale taken from a two-tone sweep. The noise of each block is read from .noise contributions.
      - row snr at every corner
-     - STATUS4
+     - open: snr is 38.5 to 43.8 dB at the 40 pA full scale
    * - 5
      - A model that keeps the nominal C misses the transistors' f0 by 10 to 12% at the capacitor corners.
      - medium
@@ -48,58 +48,58 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - medium
      - The ac bench uses alterparam on the range level before reset, and measures in its control block under names of their own, so f0_hz is printed once.
      - rows range_ratio and range_ratio_mismatch
-     - STATUS6
+     - closed: range_ratio 9.54 at tt
    * - 7
      - .noise needs a voltage output, and an output held by a source has no noise voltage.
      - medium
      - The two-tone bench reads the BP current through a noiseless 1 MOhm sense resistor and divides by its value.
      - row snr, and the noise test of the measurement scripts
-     - STATUS7
+     - closed: noise read through the sense resistor, 0.30 pA at tt
    * - 8
      - Parasitic poles on the in-loop nodes raise Q, and their effect adds around the loop.
      - medium
      - The sum of C_node/C over the in-loop nodes is budgeted at 0.037 and listed in the design notes.
      - rows q and q_mismatch
-     - STATUS8
+     - open: q is 2.06 to 2.07 at the corners, but the node capacitances are not listed yet
    * - 9
      - A failed operating point falls back to a short transient and leaves the integrators near 0 V with no error.
      - medium
      - Every bench turns the fallback off (optran 1 1 1 0 0 0) and prints each integrator's offset from vq, which a goal bounds.
      - goals on offset_bp_mv and offset_lp_mv
-     - STATUS9
+     - closed: offsets within 0.6 mV at the corners and 3.8 mV over mismatch
    * - 10
      - The default reltol gives errors larger than the IMD3 products.
      - medium
      - Benches run at reltol = 1e-5 with abstol = 1e-16, gmin = 1e-15 and a 0.5 ms maximum step. A halving run of twotone and step is recorded in the design notes.
      - recorded halving run
-     - STATUS10
+     - closed: halving run recorded in the design notes
    * - 11
      - Precharge ties 220 pF to a vq that cannot charge it and releases too early.
      - high
      - Each integrator charges its own capacitor from a local diode pair of ten units that settles to vq in about 1 ms. pre falls only after a timer of tens of milliseconds that starts once the bias lines are up.
      - row startup
-     - STATUS11
+     - closed: startup met at every corner, pre falls at 27 to 38 ms
    * - 12
      - A start-up bench that settles against the record's own end passes a filter stuck in the hang-up state.
      - high
      - The start-up bench settles against the quiescent output currents of a separate operating point at the same corner, and fails when either integrator ends more than 20 mV from vq.
      - row startup
-     - STATUS12
+     - closed: the start-up bench compares with a separate operating point
    * - 13
      - The SNR budget ignores the band-pass loss of the tones at ff_hot, where f0 moves up.
      - medium
      - Full scale is an input level (150 pA rms for the two tones together), and snr_db uses the measured output tones.
      - row snr at ff_hot
-     - STATUS13
+     - open: snr at ff_hot is 38.5 dB
    * - 14
      - Only K code 2 is simulated, so swapped or missing k0 and k2 branches pass.
      - medium
      - The ac bench also measures Q at code 1 (Q = 3) and code 4 (Q = 1.2), each bounded by a goal.
      - goals on ac.q_k1 and ac.q_k4
-     - STATUS14
+     - closed: q_k1 3.19 and q_k4 1.23 at tt
    * - 15
      - The LP step cannot show ringing in the compressor or summer loops.
      - medium
      - A block bench steps the compressor input with 0.05 pF and 10 pF of source capacitance and watches the compressor and summer nodes with a 10 us maximum step. Goals bound each overshoot.
      - goals on loopstep overshoots
-     - STATUS15
+     - closed: overshoot below 10% at tt

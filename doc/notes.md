@@ -13,3 +13,42 @@ A p-type copy of the divider's flipped-voltage follower needs its control node a
 ## Operating point did not converge at reltol 1e-6
 
 With reltol = 1e-6 Newton never met the current criterion at 150 pA, and ngspice fell back to a transient operating point that left the integrators near 0 V. The benches use reltol = 1e-5 with abstol = 1e-16 and gmin = 1e-15, and give a nodeset near vq on the compressed nodes, because the two integrators close a loop whose dc gain is set only by output conductances.
+
+## Precharge nodes left floating
+
+The first precharge cut its ten-unit diode pair off both lines when pre fell. The pair's sources and the node between the pair and the pass switch then had no path but leakage, and with gmin = 1e-15 the filter's operating point failed at every corner unless it was seeded. A unit diode pair now holds that node at vq at all times (I0 per integrator), the wide pair is switched at its gates, which are pulled to the rails when pre is low, and one minimum nfet passes the node to vout. The operating point then converges at tt, ss_cold and ff_hot from a seed of 0.39 V on the compressed nodes alone (ac bench, schematic).
+
+## Outputs ringing by 60 pA in transient runs
+
+In the first start-up run the held outputs alternated by about +-60 pA from one time step to the next long after the circuit had settled, while every node voltage equalled its operating-point value to five digits. The trapezoidal rule rings on the capacitance of a node that an ideal source holds. The transient benches now integrate with Gear's method, and start-up settled in 258 ms at tt (startup bench, schematic).
+
+## Range ratio of 8.7
+
+With an exact ten-to-one range mirror the f0 ratio came out 8.72 at tt, 8.87 at ss_cold and 8.91 at ff_hot (ac bench, schematic). UT grows with current in the kit's weak-inversion law (n of the nfet rises from 1.40 at 150 pA to 1.48 at 1.5 nA), so f0 rises less than I0. The range mirror now switches in ten extra units, eleven in all, and the ratio is 9.54 at tt.
+
+## Two-tone linearity and full scale
+
+A two-tone sweep (tones at 11 and 12 Hz, twotone bench, schematic, run once outside CI) gave these IMD3 figures for the two-tone input rms:
+
+| Input rms | IMD3 at tt | IMD3 at ss_cold | Output noise at tt | SNR at tt |
+|---|---|---|---|---|
+| 40 pA | 0.44% | 0.58% | 0.30 pA | 42.1 dB |
+| 60 pA | 0.90% | 1.17% | 0.30 pA | 45.7 dB |
+| 80 pA | 1.44% | 1.80% | 0.30 pA | 48.2 dB |
+| 150 pA | 3.28% | not run | 0.30 pA | 53.7 dB |
+
+IMD3 reaches 1% at about 55 pA at ss_cold. Full scale is declared 3 dB below that, at 40 pA rms for the two tones together (bench/fullscale.inc). The SNR row (50 dB) is not met at that level and stays on the pending list.
+
+The integrator is the main source of the distortion. A static check of one integrator at tt (vin and vout forced around vq) showed that the ratio S'(vout)/C(vout), which must be constant for a linear sinh-domain integrator, falls from 28.1 /V at vout - vq = +60 mV to 22.4 /V at -60 mV. The kit's subthreshold slope differs between the nfet (UT = 36 mV at 150 pA) and the pfet (40 mV, 45 mV at 1 nA), so the cosh cell's two halves do not weigh as the sinh cell's derivative does. Attempts on IMD3 at 150 pA, all at tt:
+
+| Attempt | Change | IMD3 | SNR |
+|---|---|---|---|
+| 1 | as built | 3.28% | 53.7 dB |
+| 2 | p half of the cosh cell at 0.9 of the unit width | 3.10% | 53.1 dB |
+| 3 | p half of the cosh cell at 0.8 and 0.7 of the unit width | 2.83%, 2.49% | 52.5 dB, 51.9 dB |
+
+None of them brings IMD3 under 1% at a level where the SNR reaches 50 dB. A larger I0 with a larger C lowers the compressed swing but raises the noise as sqrt(I0) and the power in proportion, so the next step is a cosh cell whose halves follow the measured slopes at every corner.
+
+## Halving run
+
+twotone and step were run at tt with reltol halved to 5e-6 and the maximum time step halved to 0.25 ms (schematic, run once outside CI). IMD3 moved from 0.4366% to 0.4366%, SNR from 42.138 dB to 42.134 dB and the step's settling time from 202.89 ms to 202.52 ms, each far below a tenth of its margin.
