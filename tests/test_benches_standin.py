@@ -25,6 +25,14 @@ def on_standin(deck, filter_text=None):
     return text
 
 
+def full_scale():
+    """The declared two-tone input rms, in A."""
+    text = (ROOT / "bench" / "fullscale.inc").read_text()
+    match = re.search(r"(?m)^\.param fs_rms=([\d.]+)p$", text)
+    assert match, "bench/fullscale.inc declares no fs_rms in pA"
+    return float(match[1]) * 1e-12
+
+
 def simulate(folder, text):
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(INIT)
@@ -77,10 +85,12 @@ def test_ac5(tmp_path):
 
 
 def test_twotone(tmp_path):
+    # the stand-in's cubic term gives 0.33% at 150 pA, growing as the square of the level
+    scale = full_scale() / 150e-12
     found = run_bench("twotone", tmp_path)
-    assert 0.05 < found["imd3_pct"] < 1
+    assert found["imd3_pct"] == pytest.approx(0.33 * scale**2, rel=0.3)
     assert found["snr_db"] > 50
-    assert found["sig_pa"] == pytest.approx(131, rel=0.05)
+    assert found["sig_pa"] == pytest.approx(131 * scale, rel=0.05)
 
 
 def test_function(tmp_path):
@@ -93,7 +103,7 @@ def test_step(tmp_path):
     found = run_bench("step", tmp_path)
     assert found["settled"] == 1
     assert 100 < found["settle_ms"] < 300
-    assert found["step_pa"] == pytest.approx(15, rel=0.03)
+    assert found["step_pa"] == pytest.approx(0.1 * full_scale() * 1e12, rel=0.03)
 
 
 def test_startup(tmp_path):
