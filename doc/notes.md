@@ -52,3 +52,19 @@ None of them brings IMD3 under 1% at a level where the SNR reaches 50 dB. A larg
 ## Halving run
 
 twotone and step were run at tt with reltol halved to 5e-6 and the maximum time step halved to 0.25 ms (schematic, run once outside CI). IMD3 moved from 0.4366% to 0.4366%, SNR from 42.138 dB to 42.134 dB and the step's settling time from 202.89 ms to 202.52 ms, each far below a tenth of its margin.
+
+## In-loop node capacitances
+
+Each node's capacitance was read at the quiescent point from its impedance to an ac current injected at 100 kHz, where the node's 2I0/UT conductance is negligible (scratch ac runs of the whole filter at tt, schematic). C is the integrating node's own 94.1 pF.
+
+| Node | C_node | C_node/C |
+|---|---|---|
+| chp (summer output) | 1.41 pF | 0.0148 |
+| x (splitter, each integrator) | 0.65 pF | 0.0068 |
+| ba (quadrant 1 output gate) | 0.42 pF | 0.0044 |
+| x2 (quadrant 2 reflection) | 0.41 pF | 0.0043 |
+| bb (quadrant 2 output gate) | 0.42 pF | 0.0044 |
+| y (quadrant 2 output mirror) | 0.24 pF | 0.0025 |
+| d (denominator, not in the signal path) | 0.92 pF | 0.0097 |
+
+The two quadrants carry half the signal each, so an integrator adds the mean of its two paths, 0.0146. Over chp and both integrators the sum is about 0.044, above the 0.037 budget of the architecture. The measured Q is 2.06 to 2.07 at the three corners (ac bench), inside its row, but the gain row pays for it: BP gain is +0.43 to +0.63 dB. The largest term is chp, which carries the gates of three expanders besides the summer and integrator 1.
