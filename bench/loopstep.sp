@@ -47,12 +47,15 @@ vo3 o3 0 {vdd/2}
 set num_threads=1
 option reltol=1e-5
 tran 2u 20m 0 10u
-meas tran in0 find v(iin) at=0.99m
-meas tran in1 find v(iin) at=20m
-meas tran inpk max v(iin) from=1m to=20m
-meas tran hp0 find v(chp) at=0.99m
-meas tran hp1 find v(chp) at=20m
-meas tran hppk max v(chp) from=1m to=20m
+* compressed voltages count from vq, which the lines follow
+let ein = v(iin) - v(vq)
+let ehp = v(chp) - v(vq)
+meas tran in0 find ein at=0.99m
+meas tran in1 find ein at=20m
+meas tran inpk max ein from=1m to=20m
+meas tran hp0 find ehp at=0.99m
+meas tran hp1 find ehp at=20m
+meas tran hppk max ehp from=1m to=20m
 let ovs_in_min_pct = 100*(inpk-in1)/(in1-in0)
 let ovs_hp_min_pct = 100*(hppk-hp1)/(hp1-hp0)
 echo "ovs_in_min_pct = $&ovs_in_min_pct"
@@ -60,12 +63,15 @@ echo "ovs_hp_min_pct = $&ovs_hp_min_pct"
 alterparam csrc=10p
 reset
 tran 2u 20m 0 10u
-meas tran in0 find v(iin) at=0.99m
-meas tran in1 find v(iin) at=20m
-meas tran inpk max v(iin) from=1m to=20m
-meas tran hp0 find v(chp) at=0.99m
-meas tran hp1 find v(chp) at=20m
-meas tran hppk max v(chp) from=1m to=20m
+* compressed voltages count from vq, which the lines follow
+let ein = v(iin) - v(vq)
+let ehp = v(chp) - v(vq)
+meas tran in0 find ein at=0.99m
+meas tran in1 find ein at=20m
+meas tran inpk max ein from=1m to=20m
+meas tran hp0 find ehp at=0.99m
+meas tran hp1 find ehp at=20m
+meas tran hppk max ehp from=1m to=20m
 let ovs_in_max_pct = 100*(inpk-in1)/(in1-in0)
 let ovs_hp_max_pct = 100*(hppk-hp1)/(hp1-hp0)
 echo "ovs_in_max_pct = $&ovs_in_max_pct"

@@ -1,4 +1,3 @@
-
 .subckt rutin_integrator vdd vss vin vout vq vbn vbp vcn pre
 * i_c = 2*I0*sinh(vin/UT)/cosh(vout/UT)
 xnum vin x vbn vbp vss rutin_sn

@@ -68,3 +68,7 @@ Each node's capacitance was read at the quiescent point from its impedance to an
 | d (denominator, not in the signal path) | 0.92 pF | 0.0097 |
 
 The two quadrants carry half the signal each, so an integrator adds the mean of its two paths, 0.0146. Over chp and both integrators the sum is about 0.044, above the 0.037 budget of the architecture. The measured Q is 2.06 to 2.07 at the three corners (ac bench), inside its row, but the gain row pays for it: BP gain is +0.43 to +0.63 dB. The largest term is chp, which carries the gates of three expanders besides the summer and integrator 1.
+
+## Compressor node ringing with a light source
+
+The step bench of the compressor and summer (loopstep, schematic) showed 17 to 18.6% overshoot on the compressor node at all three corners when the source brought only 0.05 pF, against a 15% bound, and none with 10 pF. The diode pair alone is a single pole, but its current steps the vbn and vbp followers, whose own loops answer within the same microseconds and kick the node back. A 1 pF MIM capacitor on the compressor node puts its pole near 1.3 kHz, a hundred times f0 and well below the followers' loops, and the overshoot fell to 6.4% at tt and 6.1% at ss_cold. The summer's output diodes were the same cell, so they are now drawn in the summer itself and keep chp free of that capacitor.
