@@ -62,7 +62,8 @@ wrdata startup_op.txt lp hp bp notch ap iref
 * earlier results go, so that a failed transient leaves nothing to write
 destroy all
 save i(vlp) i(vhp) i(vbp) i(vnotch) i(vap) v(xdut.cbp) v(xdut.clp) v(xdut.vq)
-tran 0.5m 0.8 0 0.5m uic
+* a 1 us first step follows the 10 us ramp; with 0.5 ms it aborted at ff_hot near 12 us
+tran 1u 0.8 0 0.5m uic
 let lp = i(vlp)
 let hp = i(vhp)
 let bp = i(vbp)

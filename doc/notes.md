@@ -72,3 +72,7 @@ The two quadrants carry half the signal each, so an integrator adds the mean of 
 ## Compressor node ringing with a light source
 
 The step bench of the compressor and summer (loopstep, schematic) showed 17 to 18.6% overshoot on the compressor node at all three corners when the source brought only 0.05 pF, against a 15% bound, and none with 10 pF. The diode pair alone is a single pole, but its current steps the vbn and vbp followers, whose own loops answer within the same microseconds and kick the node back. A 1 pF MIM capacitor on the compressor node puts its pole near 1.3 kHz, a hundred times f0 and well below the followers' loops, and the overshoot fell to 6.4% at tt and 6.1% at ss_cold. The summer's output diodes were the same cell, so they are now drawn in the summer itself and keep chp free of that capacitor.
+
+## Start-up transient aborted at ff_hot
+
+After the compressor gained its input capacitor, the start-up run at ff_hot stopped with "timestep too small" 12 us into the supply ramp. The transient began with a 0.5 ms step and had to cut it down by many factors of eight on the 10 us ramp. A 1 us first step lets it follow the ramp; start-up then settled in 257 ms at tt, 261 ms at ss_cold and 246 ms at ff_hot (startup bench, schematic).
