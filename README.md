@@ -26,7 +26,30 @@ Every translinear half is one unit transistor with its gate on a compressed node
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/rutin.toml` on the schematic netlist (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low), with 20 fixed-seed mismatch samples at tt. Worst and range are over the corners, or over the samples for the mismatch rows. Full scale is 40 pA rms for the two tones together (bench/fullscale.inc).
+
+| Row | Limit | Worst | Range | Status |
+|---|---|---|---|---|
+| BP f0 | 9.1 to 16.9 Hz | 11.04 Hz (ss_cold) | 11.04 to 14.92 Hz | met |
+| f0 ratio, RANGE=1 over RANGE=0 | 9 to 11 | 9.54 (tt) | 9.54 to 9.74 | met |
+| Q | 1.6 to 2.4 | 2.07 (tt) | 2.06 to 2.07 | met |
+| BP gain at f0 | -1 to +1 dB | +0.62 dB (ff_hot) | +0.42 to +0.62 dB | met |
+| IMD3 at full scale | 1% at most | 0.58% (ss_cold) | 0.13 to 0.58% | met |
+| SNR at full scale, 0.5 to 50 Hz | 50 dB at least | 38.5 dB (ff_hot) | 38.5 to 43.7 dB | not met, pending |
+| Supply power, tt | 50 nW at most | 19.7 nW | | met |
+| Model f0 against the transistors | 5% at most | | | model not built, pending |
+| Outputs working, tt | 5 | 5 | | met |
+| Outputs working, every corner | 5 | 5 | | met |
+| LP step settling (stability) | 400 ms at most | 205 ms (ss_cold) | 176 to 205 ms | met |
+| Start-up from a 0 V supply | 500 ms at most | 261 ms (ss_cold) | 246 to 261 ms | met |
+| f0 over mismatch | 9.1 to 16.9 Hz | 11.56 Hz | 11.56 to 14.34 Hz | met |
+| f0 ratio over mismatch | 9 to 11 | 9.27 | 9.27 to 9.79 | met |
+| Q over mismatch | 1.6 to 2.4 | 2.22 | 1.91 to 2.22 | met |
+| BP gain over mismatch | -1 to +1 dB | +1.05 dB | +0.05 to +1.05 dB | not met, pending |
+| Dynamic range, tt (stretch) | 56 dB at least | 42.1 dB | | not met |
+| Q at 5 Hz, 70 C (stretch) | 1.6 to 2.4 | 2.04 | 2.02 to 2.04 | met |
+
+The same run bounds the project's own figures: the integrators' operating-point offsets from vq (0.57 mV at most), Q at K code 1 (3.13 to 3.20) and code 4 (1.23 to 1.24), the compressor and summer step overshoots (10.9% at most), the release of pre (27 to 39 ms) and the bias followers' rebound (8.9% at most). The open items, with their reasons, are listed in signoff/pending.
 
 ## Use
 

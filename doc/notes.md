@@ -8,7 +8,7 @@ The first S+ and C+ cells fed their translinear halves straight into rail mirror
 
 ## p quadrant of the divider out of headroom at 1.98 V
 
-A p-type copy of the divider's flipped-voltage follower needs its control node a pfet Vsg below vdd and its source pair near vbp. At 1.98 V the control node rose above vbp and the pair left saturation. The fix reflects the splitter's p current onto an n diode and runs both quadrants on n pairs, so the follower hangs from vss at every supply. The second quadrant's output returns through a unit pfet mirror on the vbp line.
+The first draft of the divider used a p-type copy of its flipped-voltage follower for the second quadrant. Worked by hand before it was simulated, its control node sits a pfet Vsg (about 0.75 V) below vdd while its source pair sits near vbp (about 1.1 V), so at 1.98 V the control node would rise above vbp and the pair would leave saturation. The fix reflects the splitter's p current onto an n diode and runs both quadrants on n pairs, so the follower hangs from vss at every supply. The second quadrant's output returns through a unit pfet mirror on the vbp line.
 
 ## Operating point did not converge at reltol 1e-6
 
@@ -76,3 +76,19 @@ The step bench of the compressor and summer (loopstep, schematic) showed 17 to 1
 ## Start-up transient aborted at ff_hot
 
 After the compressor gained its input capacitor, the start-up run at ff_hot stopped with "timestep too small" 12 us into the supply ramp. The transient began with a 0.5 ms step and had to cut it down by many factors of eight on the 10 us ramp. A 1 us first step lets it follow the ramp; start-up then settled in 257 ms at tt, 261 ms at ss_cold and 246 ms at ff_hot (startup bench, schematic).
+
+## Bias mirror
+
+These failures were met while the bias block was built, each in scratch runs of its block bench (bias bench, schematic).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| mirror copies 25% high | plain copies at different drain voltages | every matched copy is a long unit under a short, wide device |
+| K 20% high | 8 um K units against a 48 um diode | the diode drawn as six 8 um fingers |
+| stacked copies still off | upper devices at l = 0.25 or 0.5 um have a high threshold | upper devices at l = 1 um |
+| RANGE=1 current 43 to 64% of target at ss | a pfet range switch could not conduct there | nfet switches driven by the pin |
+| ss model check aborts | an nfet of w = 0.42 um, l = 20 um is outside the model's range | w = 0.6 um |
+| master diode node settled in 30 ms | its gate charge was pulled down by I0 alone | 10 pF from that node to vss |
+| K 57% high at ff | the K switches on the vdd side put the off units' junctions on the output node | switches at the output, one per bit |
+| small-K errors on vkp | the fold ran at I0 while the line carries K*I0 | a K-proportional fold and 2 pF of compensation |
+| timer output crossover of 0.5 uA for 0.3 ms | the output stage passed slowly through mid-rail | a regenerative pull-up |
