@@ -4,9 +4,11 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: typ corners core model datasheet test signoff clean
 
+# both benches run even when the first misses a row
 typ:
-	$(SIM) ac --corner $(CORNER) --samples 0
-	$(SIM) twotone --corner $(CORNER) --samples 0
+	$(SIM) ac --corner $(CORNER) --samples 0; ac=$$?; \
+	$(SIM) twotone --corner $(CORNER) --samples 0; twotone=$$?; \
+	exit $$((ac | twotone))
 
 test:
 	python3 -m pytest -q tests

@@ -13,6 +13,19 @@ RUTIN is a class-AB sinh-domain universal biquad for the EEG channel of a wearab
 
 Every translinear half is one unit transistor with its gate on a compressed node: an nfet_01v8 with its source on the vbn line, or a pfet_01v8 with source and well on the vbp line. The bias block sets those lines with flipped-voltage followers whose replica is a unit device with its gate on vq, so each half carries exactly I0 at the quiescent point and the n and p halves split every signal geometrically (i_n * i_p = I0^2).
 
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| rutin_filter | circuit/rutin_filter.spice | the whole filter |
+| rutin_bias | circuit/rutin_bias.spice | I0 and K*I0 from iref, the lines vq, vbn, vbp, vkn, vkp and vcn, the power-up signal pre |
+| rutin_compressor | circuit/rutin_compressor.spice | complementary diode pair, v(iin) = vq + UT*asinh(iin/2I0), with a 1 pF input pole |
+| rutin_summer | circuit/rutin_summer.spice | S(chp) = S(iin) - K*S(cbp) - S(clp) |
+| rutin_integrator | circuit/rutin_integrator.spice | i_C = 2*I0*sinh/cosh into 94 pF, with its precharge |
+| rutin_sn, rutin_sp, rutin_cp | circuit/ | -S, +S and C (cosh) cells |
+| rutin_muldiv | circuit/rutin_muldiv.spice | 2*I0*i1/i2 for a bipolar i1, with the geometric splitter |
+| rutin_expander, rutin_expander_neg | circuit/ | +S and -S into an output pin, cascoded |
+
 ## Ports
 
 | Pin | Kind | Function |
@@ -20,7 +33,7 @@ Every translinear half is one unit transistor with its gate on a compressed node
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iin | current input | signal, bipolar around 0, from a source of 10 GOhm or more |
 | iref | current input | PTAT reference drawn from vdd, 150 pA at 27 C for f0 = 13 Hz |
-| range | static CMOS level | 0: I0 = iref, 1: I0 = 10*iref |
+| range | static CMOS level | 0: I0 = iref, 1: I0 = 11*iref, which raises f0 by a factor of 9.5 to 9.7 |
 | k2 k1 k0 | static CMOS level | K = (k+1)/6, code 2 gives Q = 2 |
 | ilp ihp ibp inotch iap | current outputs | into a next stage held near vdd/2 |
 
@@ -57,7 +70,7 @@ The project needs ngspice 45, the sky130A kit under PDK_ROOT, Python 3 with nump
 
 | Command | Action |
 |---|---|
-| `make typ` | ac, noise and two-tone benches of the whole filter at tt, RANGE = 0, K code 2 |
+| `make typ` | ac, noise and two-tone benches of the whole filter at tt, RANGE = 0, K code 2; like `signoff sim`, it exits non-zero while a row is missed at tt (snr today) |
 | `make test` | the measurement scripts' tests (the test command of CI) |
 | `make signoff` | `signoff run signoff/rutin.toml`, every row at every corner |
 
