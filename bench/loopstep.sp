@@ -45,36 +45,30 @@ vo3 o3 0 {vdd/2}
 
 .control
 set num_threads=1
+* a zero optran step turns the transient fallback off, so a failed operating point stops the run
+optran 1 1 1 0 0 0
 option reltol=1e-5
-tran 2u 20m 0 10u
-* compressed voltages count from vq, which the lines follow
-let ein = v(iin) - v(vq)
-let ehp = v(chp) - v(vq)
-meas tran in0 find ein at=0.99m
-meas tran in1 find ein at=20m
-meas tran inpk max ein from=1m to=20m
-meas tran hp0 find ehp at=0.99m
-meas tran hp1 find ehp at=20m
-meas tran hppk max ehp from=1m to=20m
-let ovs_in_min_pct = 100*(inpk-in1)/(in1-in0)
-let ovs_hp_min_pct = 100*(hppk-hp1)/(hp1-hp0)
-echo "ovs_in_min_pct = $&ovs_in_min_pct"
-echo "ovs_hp_min_pct = $&ovs_hp_min_pct"
-alterparam csrc=10p
-reset
-tran 2u 20m 0 10u
-* compressed voltages count from vq, which the lines follow
-let ein = v(iin) - v(vq)
-let ehp = v(chp) - v(vq)
-meas tran in0 find ein at=0.99m
-meas tran in1 find ein at=20m
-meas tran inpk max ein from=1m to=20m
-meas tran hp0 find ehp at=0.99m
-meas tran hp1 find ehp at=20m
-meas tran hppk max ehp from=1m to=20m
-let ovs_in_max_pct = 100*(inpk-in1)/(in1-in0)
-let ovs_hp_max_pct = 100*(hppk-hp1)/(hp1-hp0)
-echo "ovs_in_max_pct = $&ovs_in_max_pct"
-echo "ovs_hp_max_pct = $&ovs_hp_max_pct"
+foreach run 0 1
+  set source = min
+  if $run = 1
+    set source = max
+    alterparam csrc=10p
+    reset
+  end
+  tran 2u 20m 0 10u
+  * compressed voltages count from vq, which the lines follow
+  let ein = v(iin) - v(vq)
+  let ehp = v(chp) - v(vq)
+  meas tran in0 find ein at=0.99m
+  meas tran in1 find ein at=20m
+  meas tran inpk max ein from=1m to=20m
+  meas tran hp0 find ehp at=0.99m
+  meas tran hp1 find ehp at=20m
+  meas tran hppk max ehp from=1m to=20m
+  let ovs_in = 100*(inpk-in1)/(in1-in0)
+  let ovs_hp = 100*(hppk-hp1)/(hp1-hp0)
+  echo "ovs_in_{$source}_pct = $&ovs_in"
+  echo "ovs_hp_{$source}_pct = $&ovs_hp"
+end
 .endc
 .end
