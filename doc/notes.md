@@ -28,7 +28,7 @@ With an exact ten-to-one range mirror the f0 ratio came out 8.72 at tt, 8.87 at 
 
 ## Two-tone linearity and full scale
 
-A two-tone sweep (tones at 11 and 12 Hz, twotone bench, schematic, run once outside CI) gave these IMD3 figures for the two-tone input rms:
+A two-tone sweep (tones at 11 and 12 Hz, twotone bench, schematic, run once outside CI, before the compressor gained its input capacitor) gave these IMD3 figures for the two-tone input rms:
 
 | Input rms | IMD3 at tt | IMD3 at ss_cold | Output noise at tt | SNR at tt |
 |---|---|---|---|---|
