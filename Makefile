@@ -1,24 +1,107 @@
 CONFIG := signoff/rutin.toml
 CORNER ?= tt
+VENV := build/venv
+# posts and tests run in the project's own environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: typ corners core model datasheet test signoff clean
+.PHONY: typ corners crossings core model datasheet test signoff clean
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 # both benches run even when the first misses a row
-typ:
+typ: $(VENV)/ready
 	$(SIM) ac --corner $(CORNER) --samples 0; ac=$$?; \
 	$(SIM) twotone --corner $(CORNER) --samples 0; twotone=$$?; \
 	exit $$((ac | twotone))
 
-test:
+test: $(VENV)/ready
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	signoff run -j $$(nproc) $(CONFIG)
 
-corners core model datasheet:
+# every combination of process, supply and temperature, the passives following the
+# process as in the locked corners; ac runs RANGE=1 in its own pass
+CORNERS := build/corners
+CORNER_SWEEP := $(SIM) ac twotone twotone_r1 --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 --samples 0 -j 2 --out $(CORNERS)/sweep
+CORNER_MISMATCH := $(SIM) ac --corner tt --samples 20 -j 2 --out $(CORNERS)/mismatch
+
+# the record is written even when a run misses a row or stops
+corners: $(VENV)/ready
+	mkdir -p $(CORNERS)
+	start=$$(date +%s); \
+	$(CORNER_SWEEP); sweep=$$?; \
+	$(CORNER_MISMATCH); mismatch=$$?; \
+	python3 -m measure.corners corners --seconds $$(($$(date +%s) - start)) \
+		--run $(CORNERS)/sweep "$(CORNER_SWEEP)" --run $(CORNERS)/mismatch "$(CORNER_MISMATCH)" > doc/corners.md || exit 1; \
+	exit $$((sweep | mismatch))
+
+# the crossings beyond the locked corners need corners of their own, so a configuration
+# under build adds them to each configuration that holds a block bench
+CROSSINGS := build/crossings
+CROSSING_CORNERS := --corner ss_cold,ff_low_supply,ss_passives_low,ff_passives_high --samples 0 -j 2
+CROSSING_FILTER := signoff sim $(CROSSINGS)/rutin.toml bias loopstep ac $(CROSSING_CORNERS) --out $(CROSSINGS)/filter
+CROSSING_INTEGRATOR := signoff sim $(CROSSINGS)/integrator.toml integrator $(CROSSING_CORNERS) --out $(CROSSINGS)/integrator
+
+define CROSSING_CONFIG
+[[corner]]
+name = "ff_low_supply"
+process = "ff"
+vdd = 1.62
+temp = 70
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_passives_low"
+process = "ss"
+vdd = 1.62
+temp = 0
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_passives_high"
+process = "ff"
+vdd = 1.98
+temp = 70
+res = "high"
+cap = "high"
+endef
+export CROSSING_CONFIG
+
+crossings: $(VENV)/ready
+	mkdir -p $(CROSSINGS)
+	printf 'include = "%s"\n\n%s\n' $(CONFIG) "$$CROSSING_CONFIG" > $(CROSSINGS)/rutin.toml
+	printf 'include = "%s"\n\n%s\n' signoff/integrator.toml "$$CROSSING_CONFIG" > $(CROSSINGS)/integrator.toml
+	signoff validate $(CROSSINGS)/rutin.toml
+	signoff validate $(CROSSINGS)/integrator.toml
+	start=$$(date +%s); \
+	$(CROSSING_FILTER); filter=$$?; \
+	$(CROSSING_INTEGRATOR); integrator=$$?; \
+	python3 -m measure.corners crossings --seconds $$(($$(date +%s) - start)) \
+		--run $(CROSSINGS)/filter "$(CROSSING_FILTER)" --run $(CROSSINGS)/integrator "$(CROSSING_INTEGRATOR)" > doc/crossings.md || exit 1; \
+	exit $$((filter | integrator))
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
+
+# the integrator core: drawn, extracted and matched, and its picture
+PYTHON_EXE ?= python3
+GDS := build/layout/rutin_integrator.gds
+
+$(GDS): layout/rutin_integrator.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/rutin_integrator.py $@
+
+core: $(GDS)
+	signoff extract signoff/integrator.toml rutin_integrator
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/rutin_integrator_layout.png
 
 clean:
 	rm -rf build spec
