@@ -31,9 +31,10 @@ ebp cbp 0 vq 0 1
 elp clp 0 vq 0 1
 xsum iin cbp clp chp vbn vbp vkn vkp 0 rutin_summer
 
-* real loads on chp: integrator numerator into its splitter, three expanders
+* real loads on chp: integrator numerator into its splitter's unit diodes, three expanders
 xnum chp x vbn vbp 0 rutin_sn
-xsplit x vbn vbp 0 rutin_compressor
+xsn x x vbn 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xsp x x vbp vbp sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
 xe1 vdd 0 chp o1 vbn vbp vcn rutin_expander
 xe2 vdd 0 chp o2 vbn vbp vcn rutin_expander
 xe3 vdd 0 chp o3 vbn vbp vcn rutin_expander
