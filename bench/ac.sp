@@ -94,7 +94,9 @@ foreach run 0 1 2 3
   end
   if $run = 3
     let f0_ratio = f0/$f0_low
-    print f0_ratio
+    let q_r1 = qbw
+    let gain_r1_db = bp_peak_db
+    print f0_ratio q_r1 gain_r1_db
   end
 end
 .endc

@@ -4,17 +4,17 @@ xnum vin x vbn vbp vss rutin_sn
 xden vout d vbn vbp vcn vss rutin_cp
 xmd vdd vss x d vout vq vbn vbp rutin_muldiv
 
-* integration capacitor, ten units
-xc0 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc1 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc3 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc4 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc5 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc6 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc7 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc8 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
-xc9 vout vss sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+* integration capacitor, ten units, 7% above 13 Hz at tt to centre the corners on the tones
+xc0 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc1 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc3 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc4 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc5 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc6 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc7 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc8 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+xc9 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
 
 * precharge: a diode pair ten times the unit settles vout to vq in about 1 ms
 * a unit pair keeps pq at vq when off, so the small pass switch sees almost no vds

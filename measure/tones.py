@@ -44,6 +44,11 @@ def imd3_percent(lower_product, tone_low, tone_high, upper_product):
     return 100.0 * max(lower_product, upper_product) / (0.5 * (tone_low + tone_high))
 
 
+def imd2_percent(difference_product, tone_low, tone_high, sum_product):
+    """Worse second-order product (f2 - f1 or f1 + f2) over the mean of the two tones, in percent."""
+    return 100.0 * max(difference_product, sum_product) / (0.5 * (tone_low + tone_high))
+
+
 def rms_of_tones(*peaks):
     """rms of a sum of sines of distinct frequencies."""
     return float(np.sqrt(np.sum(np.square(peaks)) / 2.0))

@@ -1,4 +1,4 @@
-"""IMD3 and signal-to-noise ratio of the band-pass output at full scale."""
+"""IMD3, IMD2 and signal-to-noise ratio of the band-pass output at full scale."""
 
 import sys
 
@@ -8,7 +8,6 @@ from . import MeasureError, noise, records, tones
 from .report import run
 
 TONES_HZ = (11.0, 12.0)
-PRODUCTS_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
 WINDOW_S = (1.0, 2.0)
 NOISE_BAND_HZ = (0.5, 50.0)
 
@@ -16,25 +15,35 @@ NOISE_BAND_HZ = (0.5, 50.0)
 STOP_S = 2.0
 
 
-def measure():
-    spectrum = records.read_columns(records.bench_file("twotone_noise.txt"), ["onoise", "rsense"], scale="frequency")
+def figures(noise_file, tran_file, tones_hz, window_s, band_hz, stop_s):
+    """Output noise over band_hz, and the two tones with their products over window_s, from one run's records."""
+    spectrum = records.read_columns(records.bench_file(noise_file), ["onoise", "rsense"], scale="frequency")
     sense = spectrum["rsense"]
     if np.any(sense <= 0) or np.ptp(sense) > 0:
         raise MeasureError("the sense resistance must be one positive value")
-    noise_rms = noise.integrated_rms(spectrum["frequency"], spectrum["onoise"], *NOISE_BAND_HZ) / sense[0]
+    noise_rms = noise.integrated_rms(spectrum["frequency"], spectrum["onoise"], *band_hz) / sense[0]
 
-    record = records.read_columns(records.bench_file("twotone_tran.txt"), ["bp"], scale="time", until=STOP_S)
-    lower, low, high, upper = tones.amplitudes(record["time"], record["bp"], [PRODUCTS_HZ[0], *TONES_HZ, PRODUCTS_HZ[1]], *WINDOW_S)
+    f1, f2 = tones_hz
+    if not 0 < f1 < f2 < 2 * f1:
+        raise MeasureError(f"tones at {f1:g} and {f2:g} Hz put a product at zero or below")
+    wanted = [2 * f1 - f2, f1, f2, 2 * f2 - f1, f2 - f1, f1 + f2]
+    record = records.read_columns(records.bench_file(tran_file), ["bp"], scale="time", until=stop_s)
+    lower, low, high, upper, difference, total = tones.amplitudes(record["time"], record["bp"], wanted, *window_s)
     signal_rms = tones.rms_of_tones(low, high)
     if noise_rms <= 0:
         raise MeasureError("the integrated output noise is zero")
 
     return {
         "imd3_pct": tones.imd3_percent(lower, low, high, upper),
+        "imd2_pct": tones.imd2_percent(difference, low, high, total),
         "sig_pa": 1e12 * signal_rms,
         "noise_pa": 1e12 * noise_rms,
         "snr_db": 20 * np.log10(signal_rms / noise_rms),
     }
+
+
+def measure():
+    return figures("twotone_noise.txt", "twotone_tran.txt", TONES_HZ, WINDOW_S, NOISE_BAND_HZ, STOP_S)
 
 
 if __name__ == "__main__":

@@ -55,7 +55,7 @@ def run_bench(bench, folder):
     assert code == 0, log[-2000:]
     assert not TROUBLE.search(log), TROUBLE.search(log)[0]
     printed = figures(log)
-    post = {"twotone", "function", "step", "startup"}
+    post = {"twotone", "twotone_r1", "function", "step", "startup"}
     if bench in post:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
         done = subprocess.run([sys.executable, "-m", f"measure.{bench}"], cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -76,6 +76,8 @@ def test_ac(tmp_path):
     assert found["q_k1"] == pytest.approx(3, abs=0.15)
     assert found["q_k4"] == pytest.approx(1.2, abs=0.06)
     assert found["gain_db"] == pytest.approx(0, abs=0.5)
+    assert found["q_r1"] == pytest.approx(2, abs=0.1)
+    assert found["gain_r1_db"] == pytest.approx(0, abs=0.5)
 
 
 def test_ac5(tmp_path):
@@ -91,6 +93,17 @@ def test_twotone(tmp_path):
     assert found["imd3_pct"] == pytest.approx(0.33 * scale**2, rel=0.3)
     assert found["snr_db"] > 50
     assert found["sig_pa"] == pytest.approx(131 * scale, rel=0.05)
+
+
+def test_twotone_r1(tmp_path):
+    # the stand-in's I0 is ten times larger at range high, so its cubic term is a hundred times smaller
+    scale = full_scale() / 150e-12
+    found = run_bench("twotone_r1", tmp_path)
+    assert found["f0_ratio"] == pytest.approx(10, rel=1e-4)
+    assert (found["tone_low_hz"], found["tone_high_hz"]) == (110, 120)
+    assert found["imd3_r1_pct"] == pytest.approx(0.0033 * scale**2, rel=0.3)
+    assert found["sig_r1_pa"] == pytest.approx(131 * scale, rel=0.05)
+    assert found["snr_r1_db"] > 40
 
 
 def test_function(tmp_path):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, uneven_time, write_wrdata
-from measure import MeasureError, function, startup, step, twotone
+from measure import MeasureError, function, startup, step, twotone, twotone_r1
 
 F0, Q = 12.2, 2.1
 SWEEP = np.logspace(0, np.log10(2000), 1652)
@@ -69,21 +69,83 @@ def test_function_refuses_a_tone_off_the_peak(run_folder):
         function.measure()
 
 
-@pytest.mark.parametrize("lower_pct, upper_pct", [(0.5, 0.8), (0.8, 0.5)])
-def test_twotone_figures(run_folder, lower_pct, upper_pct):
+def write_twotone_run(folder, lower_pct, upper_pct, difference_pct=0.3, sum_pct=0.2):
+    """Tones of 130 and 120 pA at 11 and 12 Hz, products in percent of their mean, 0.4 pA/rtHz of noise."""
     frequency = np.logspace(np.log10(0.5), np.log10(50), 201)
-    write_wrdata(run_folder / "twotone_noise.txt", {"frequency": frequency, "onoise": np.full_like(frequency, 4e-13), "rsense": 1e6})
+    write_wrdata(folder / "twotone_noise.txt", {"frequency": frequency, "onoise": np.full_like(frequency, 4e-13), "rsense": 1e6})
     time = uneven_time(2.0)
     bp = 130e-12 * np.sin(2 * np.pi * 11 * time) + 120e-12 * np.sin(2 * np.pi * 12 * time + 1)
     bp += 1.25e-12 * (lower_pct * np.sin(2 * np.pi * 10 * time) + upper_pct * np.cos(2 * np.pi * 13 * time)) + 3e-12
-    write_wrdata(run_folder / "twotone_tran.txt", {"time": time, "bp": bp})
+    bp += 1.25e-12 * (difference_pct * np.sin(2 * np.pi * 1 * time + 0.7) + sum_pct * np.cos(2 * np.pi * 23 * time - 0.4))
+    write_wrdata(folder / "twotone_tran.txt", {"time": time, "bp": bp})
 
+
+@pytest.mark.parametrize("lower_pct, upper_pct", [(0.5, 0.8), (0.8, 0.5)])
+def test_twotone_figures(run_folder, lower_pct, upper_pct):
+    write_twotone_run(run_folder, lower_pct, upper_pct)
     figures = twotone.measure()
     signal, noise = np.sqrt((130**2 + 120**2) / 2), 4e-13 * np.sqrt(49.5) / 1e6 * 1e12
     assert figures["imd3_pct"] == pytest.approx(0.8, rel=1e-3)
     assert figures["sig_pa"] == pytest.approx(signal, rel=1e-4)
     assert figures["noise_pa"] == pytest.approx(noise, rel=1e-6)
     assert figures["snr_db"] == pytest.approx(20 * np.log10(signal / noise), abs=1e-3)
+
+
+@pytest.mark.parametrize("difference_pct, sum_pct", [(0.3, 0.15), (0.15, 0.3)])
+def test_twotone_imd2_takes_the_worse_product(run_folder, difference_pct, sum_pct):
+    write_twotone_run(run_folder, 0.5, 0.8, difference_pct, sum_pct)
+    figures = twotone.measure()
+    assert figures["imd2_pct"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["imd3_pct"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_twotone_imd2_is_not_a_tone_or_the_offset(run_folder):
+    write_twotone_run(run_folder, 0.5, 0.8, 0.0, 0.0)
+    assert twotone.measure()["imd2_pct"] < 1e-3
+
+
+def write_twotone_r1_run(folder, plan_changes=None):
+    """Tones of 130 and 120 pA at 105 and 115 Hz, a 0.1 to 0.3 s window, products named in percent of their mean."""
+    plan = {"vdd": 1.8, "ratio": 9.5, "tone_low": 105.0, "tone_high": 115.0, "start": 0.1, "stop": 0.3, "band_low": 4.75, "band_high": 475.0}
+    plan.update(plan_changes or {})
+    write_wrdata(folder / "twotone_r1_plan.txt", plan)
+    frequency = np.logspace(np.log10(4.75), np.log10(475), 201)
+    write_wrdata(folder / "twotone_r1_noise.txt", {"frequency": frequency, "onoise": np.full_like(frequency, 4e-14), "rsense": 1e6})
+    time = uneven_time(0.3, shortest=5e-6, longest=50e-6)
+    bp = 130e-12 * np.sin(2 * np.pi * 105 * time) + 120e-12 * np.sin(2 * np.pi * 115 * time + 1) + 3e-12
+    bp += 1.25e-12 * (0.2 * np.sin(2 * np.pi * 95 * time) + 0.6 * np.cos(2 * np.pi * 125 * time))
+    bp += 1.25e-12 * (0.4 * np.sin(2 * np.pi * 10 * time) + 0.1 * np.cos(2 * np.pi * 220 * time))
+    write_wrdata(folder / "twotone_r1_tran.txt", {"time": time, "bp": bp})
+
+
+def test_twotone_r1_follows_the_plan(run_folder):
+    write_twotone_r1_run(run_folder)
+    figures = twotone_r1.measure()
+    signal, noise = np.sqrt((130**2 + 120**2) / 2), 4e-14 * np.sqrt(475 - 4.75) / 1e6 * 1e12
+    assert sorted(figures) == ["imd2_r1_pct", "imd3_r1_pct", "noise_r1_pa", "sig_r1_pa", "snr_r1_db"]
+    assert figures["imd3_r1_pct"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["imd2_r1_pct"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["sig_r1_pa"] == pytest.approx(signal, rel=1e-4)
+    assert figures["snr_r1_db"] == pytest.approx(20 * np.log10(signal / noise), abs=1e-3)
+
+
+def test_twotone_r1_refuses_tones_off_the_window(run_folder):
+    write_twotone_r1_run(run_folder, {"tone_low": 104.9})
+    with pytest.raises(MeasureError, match="whole number"):
+        twotone_r1.measure()
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_twotone_r1_post_fails_without_its_plan(tmp_path, damage):
+    write_twotone_r1_run(tmp_path)
+    plan = tmp_path / "twotone_r1_plan.txt"
+    if damage == "missing":
+        plan.unlink()
+    else:
+        plan.write_text(plan.read_text().replace("tone_low", "tone_lo"))
+    done = run_post("measure.twotone_r1", tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+    assert "measurement failed" in done.stderr
 
 
 def low_pass_step(time, start):
@@ -177,6 +239,26 @@ def test_post_fails_on_a_damaged_record(tmp_path, damage):
     done = run_post("measure.step", tmp_path)
     assert done.returncode != 0
     assert "settle_ms" not in done.stdout
+    assert "measurement failed" in done.stderr
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_twotone_post_fails_on_a_damaged_record(tmp_path, damage):
+    write_twotone_run(tmp_path, 0.5, 0.8)
+    record = tmp_path / "twotone_tran.txt"
+    lines = record.read_text().split("\n")
+    if damage == "missing":
+        record.unlink()
+    elif damage == "garbled":
+        lines[200] = lines[200].replace("e-", "x-", 1)
+        record.write_text("\n".join(lines))
+    else:
+        # a transient that stopped at 1.5 s leaves no whole window
+        stop = next(number for number, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > 1.5)
+        record.write_text("\n".join(lines[:stop]) + "\n")
+    done = run_post("measure.twotone", tmp_path)
+    assert done.returncode != 0
+    assert "imd2_pct" not in done.stdout and "imd3_pct" not in done.stdout
     assert "measurement failed" in done.stderr
 
 

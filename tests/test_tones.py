@@ -3,7 +3,7 @@ import pytest
 
 from conftest import uneven_time
 from measure import MeasureError
-from measure.tones import amplitudes, frequency_from_crossings, imd3_percent, phasors, rms_of_tones
+from measure.tones import amplitudes, frequency_from_crossings, imd2_percent, imd3_percent, phasors, rms_of_tones
 
 
 def two_tone_output(time, lower_pct, upper_pct):
@@ -30,6 +30,12 @@ def test_imd3_orders():
     assert imd3_percent(1.0, 100.0, 100.0, 2.0) == pytest.approx(2.0)
     assert imd3_percent(2.0, 100.0, 100.0, 1.0) == pytest.approx(2.0)
     assert imd3_percent(1.0, 150.0, 50.0, 0.5) == pytest.approx(1.0)
+
+
+def test_imd2_orders():
+    assert imd2_percent(1.0, 100.0, 100.0, 2.0) == pytest.approx(2.0)
+    assert imd2_percent(2.0, 100.0, 100.0, 1.0) == pytest.approx(2.0)
+    assert imd2_percent(1.0, 150.0, 50.0, 0.5) == pytest.approx(1.0)
 
 
 def test_phase_and_sign():
