@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: typ corners crossings core model datasheet test signoff clean
+.PHONY: nodesets typ corners crossings core model datasheet test signoff clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -105,3 +105,10 @@ core: $(GDS)
 
 clean:
 	rm -rf build spec
+
+# Newton's starting guesses for the filter benches, refitted after a circuit change
+nodesets: $(VENV)/ready
+	mkdir -p build/nodesets
+	printf 'include = "signoff/rutin.toml"\n\n[[bench]]\nname = "oppoint"\ndeck = "bench/oppoint.sp"\n' > build/nodesets/nodesets.toml
+	signoff sim build/nodesets/nodesets.toml oppoint --corner ss_cold,tt,ff_hot --samples 0 -j 3 --out build/nodesets/run
+	python3 -m measure.nodesets build/nodesets/run/spec/oppoint bench/nodeset.inc bench/discharged.inc

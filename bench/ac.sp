@@ -8,7 +8,7 @@ RUTIN band-pass response, f0, Q and RANGE ratio
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
 * from the nodesets the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
-.nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39
+.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}

@@ -10,9 +10,9 @@ RUTIN start-up from a supply ramp with every capacitor discharged
 .option method=gear
 * from the nodesets the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
-.nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39
-* uic starts from the nodesets where a node has one, so these nodes are zeroed explicitly
-.ic v(xdut.cbp)=0 v(xdut.clp)=0 v(xdut.chp)=0 v(iin)=0 v(xdut.vq)=0
+.include nodeset.inc
+* uic starts from the nodesets where a node has one, so every such node is zeroed explicitly
+.include discharged.inc
 
 * op takes the dc value, the transient the ramp from 0 V
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -12,7 +12,7 @@ RUTIN low-pass step response of the two-integrator loop
 .option method=gear
 * from the nodesets the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
-.nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39
+.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}

@@ -13,7 +13,7 @@ RUTIN two-tone IMD3 and output noise of the band-pass
 .option itl1=2000
 * KLU gives wrong .noise results
 .option sparse
-.nodeset v(xdut.cbp)=0.39 v(xdut.clp)=0.39 v(xdut.chp)=0.39 v(iin)=0.39 v(xdut.vq)=0.39
+.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}

@@ -37,7 +37,7 @@ xcq vq vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xpna na pm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=8 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
 xpnb dn pm na vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
 * unit replica
-xrbn dn vq vbn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xrbn dn vq vbn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 * w/l 0.1 keeps dn 0.1 V above vbn at light load at ff, and sinks 600*I0 at range=1
 xfbn vbn dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.58 as=0.58 pd=3.16 ps=3.16
 * 2 pF to vdd: dn starts high at power-up and the replica pulls it down quickly
@@ -69,7 +69,7 @@ xks4 dk k2b ky4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * vkn follower
 * unit replica
-xrkn dk vq vkn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xrkn dk vq vkn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 * weaker than vbn's, so dk sits near the cells' drain level at K*I0
 xfkn vkn dk vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.35 as=0.35 pd=2.36 ps=2.36
 * 2 pF to vdd, as for vbn
@@ -79,24 +79,24 @@ xckn dk vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * w/l 20 sources 600*I0 at range=1 with 0.22 V left to vdd at ss, 1.62 V
 xfbp vbp gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=23.2 as=23.2 pd=81.16 ps=81.16
 * unit replica in its own well
-xrbp dp vq vbp vbp sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xrbp dp vq vbp vbp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 * fold cascode, w/l 4 like the cells' cascodes so the sinks see their drain level
 xcbp gp vcn dp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
 * replica current = two unit sinks on vbn less one i0 source
 xppa ga pm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=8 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
 xppb gp pm ga vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
-xsbp1 dp vq vbn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xsbp2 dp vq vbn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xsbp1 dp vq vbn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xsbp2 dp vq vbn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 * 3.9 pF to vdd, twice the 2 pF line load, keeps a light-loaded line from ringing
 xcgp gp vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * vkp follower, folded at K*I0 so that its errors scale with K
 xfkp vkp gk vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=23.2 as=23.2 pd=81.16 ps=81.16
-xrkp dq vq vkp vkp sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xrkp dq vq vkp vkp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 xckp gk vcn dq vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
 * replica current = two unit sinks on vkn less a second k bank
-xskp1 dq vq vkn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xskp2 dq vq vkn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xskp1 dq vq vkn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xskp2 dq vq vkn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 * 2 pF only, as gk slews at K*I0 during start-up
 xcgk gk vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xq0a qx0 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16

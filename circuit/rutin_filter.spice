@@ -8,7 +8,6 @@
 .include rutin_integrator.spice
 .include rutin_expander.spice
 .include rutin_expander_neg.spice
-.include rutin_expander_bp.spice
 .subckt rutin_filter vdd vss iin iref range k2 k1 k0 ilp ihp ibp inotch iap
 xbias vdd vss iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
 
@@ -21,7 +20,7 @@ xint2 vdd vss cbp clp vq vbn vbp vcn pre rutin_integrator
 * outputs, eight expanders
 xlp vdd vss clp ilp vbn vbp vcn rutin_expander
 xhp vdd vss chp ihp vbn vbp vcn rutin_expander
-xbp vdd vss cbp ibp vkn vkp vcn rutin_expander_bp
+xbp vdd vss cbp ibp vkn vkp vcn rutin_expander
 xnh vdd vss chp inotch vbn vbp vcn rutin_expander
 xnl vdd vss clp inotch vbn vbp vcn rutin_expander
 xah vdd vss chp iap vbn vbp vcn rutin_expander

@@ -1,6 +1,6 @@
 .subckt rutin_sn vin iout vbn vbp vss
 * raw complementary pair, iout = i_p - i_n = -2*I0*sinh
 * unit halves, 64 um2 against flicker and mismatch
-xmn iout vin vbn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xmp iout vin vbp vbp sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xmn iout vin vbn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xmp iout vin vbp vbp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 .ends rutin_sn
