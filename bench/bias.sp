@@ -22,28 +22,28 @@ rvr vrr vr 1g
 cvr vr 0 1p
 cvq vq 0 1p
 vmid mid 0 {vdd/2}
-xln cn vq sln 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xln cn vq sln 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 xlnc mid vcn cn 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 vln sln vbn 0
-xlnb cnb vr vbn 0 sky130_fd_pr__nfet_01v8 w=232 l=8 ad=134.56 as=134.56 pd=465.16 ps=465.16
+xlnb cnb vr vbn 0 sky130_fd_pr__nfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
 xlnbc mid vcn cnb 0 sky130_fd_pr__nfet_01v8 w=232 l=2 ad=134.56 as=134.56 pd=465.16 ps=465.16
-xlk ck vq slk 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xlk ck vq slk 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 xlkc mid vcn ck 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 vlk slk vkn 0
-xlkb ckb vr vkn 0 sky130_fd_pr__nfet_01v8 w=24 l=8 ad=13.92 as=13.92 pd=49.16 ps=49.16
+xlkb ckb vr vkn 0 sky130_fd_pr__nfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
 xlkbc mid vcn ckb 0 sky130_fd_pr__nfet_01v8 w=24 l=2 ad=13.92 as=13.92 pd=49.16 ps=49.16
-xlp bp vq slp vbp sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xlp bp vq slp vbp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 vlp vbp slp 0
-xlpd bp bp vbn 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xlpb bpb vr vbp vbp sky130_fd_pr__pfet_01v8 w=232 l=8 ad=134.56 as=134.56 pd=465.16 ps=465.16
+xlpd bp bp vbn 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlpb bpb vr vbp vbp sky130_fd_pr__pfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
 vlpb bpb bpc 0
-xlpbd bpc bpc vbn 0 sky130_fd_pr__nfet_01v8 w=232 l=8 ad=134.56 as=134.56 pd=465.16 ps=465.16
-xlq bq vq slq vkp sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xlpbd bpc bpc vbn 0 sky130_fd_pr__nfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
+xlq bq vq slq vkp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 vlq vkp slq 0
-xlqd bq bq vkn 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xlqb bqb vr vkp vkp sky130_fd_pr__pfet_01v8 w=24 l=8 ad=13.92 as=13.92 pd=49.16 ps=49.16
+xlqd bq bq vkn 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlqb bqb vr vkp vkp sky130_fd_pr__pfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
 vlqb bqb bqc 0
-xlqbd bqc bqc vkn 0 sky130_fd_pr__nfet_01v8 w=24 l=8 ad=13.92 as=13.92 pd=49.16 ps=49.16
+xlqbd bqc bqc vkn 0 sky130_fd_pr__nfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
 cln vbn 0 2p
 clk vkn 0 2p
 clp vbp 0 2p

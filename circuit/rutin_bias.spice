@@ -5,12 +5,11 @@
 xra ia iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
 xrb iref iref ia vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
-* range copies, one unit always, ten more at range=1
-* the tenth makes up for the rise of UT and of the parasitic poles at ten times the current
+* range copies, one unit always, nine more at range=1
 xr0a ra0 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
 xr0b pm iref ra0 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=34.32 ps=34.32
-xr1a ra1 iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=10 ad=46.4 as=46.4 pd=161.16 ps=161.16
-xr1b rb1 iref ra1 vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=92.8 as=92.8 pd=343.2 ps=343.2
+xr1a ra1 iref vss vss sky130_fd_pr__nfet_01v8 w=72 l=8 nf=9 ad=41.76 as=41.76 pd=145.04 ps=145.04
+xr1b rb1 iref ra1 vss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=18 ad=83.52 as=83.52 pd=308.9 ps=308.9
 * two long switches in series leak 0.05 pA at ff, 70 C; w=0.42 at l=20 fails the ss model check
 xrs1 pm range rs vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.35 as=0.35 pd=2.36 ps=2.36
 xrs2 rs range rb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.35 as=0.35 pd=2.36 ps=2.36

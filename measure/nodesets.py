@@ -16,6 +16,11 @@ from . import MeasureError
 CORNERS = (("ss_cold", 1.62), ("tt", 1.8), ("ff_hot", 1.98))
 # sources and pins that the decks set themselves
 FIXED = {"vdd", "range", "k0", "k1", "k2", "iref", "rest", "src", "ilp", "ihp", "ibp", "inotch", "iap", "ibps"}
+# the K code's inverters and switched branches: each takes the value that its bit's branch
+# has at the fitted code (2, only bit 1 set) when the bit is set, and vdd when it is not
+SWITCHED = re.compile(r"xdut\.xbias\.(k[0-2]b|k[xyz][1-7]|qx[1-7])$")
+BIT_OF_UNIT = {1: 0, 2: 1, 3: 1, 4: 2, 5: 2, 6: 2, 7: 2}
+BIT_OF_BRANCH = {1: 0, 2: 1, 4: 2}
 
 
 def read_nodes(path):
@@ -37,21 +42,39 @@ def quadratic(voltages):
     return c0, c1, c2
 
 
+def fitted(points, node):
+    """The node's voltage as an expression of vdd and range_level."""
+    terms = []
+    for setting in (0, 1):
+        missing = [corner for corner, _ in CORNERS if node not in points[(corner, setting)]]
+        if missing:
+            raise MeasureError(f"node {node} is missing at {', '.join(missing)}, RANGE={setting}")
+        c0, c1, c2 = quadratic([points[(corner, setting)][node] for corner, _ in CORNERS])
+        weight = "(1-range_level)" if setting == 0 else "range_level"
+        terms.append(f"({c0:.4f}{c1:+.4f}*(vdd-1.8){c2:+.4f}*(vdd-1.8)*(vdd-1.8))*{weight}")
+    return "+".join(terms)
+
+
+def switched(points, node):
+    """A K-code node as an expression of its bit's level."""
+    kind, index = node[-3:-1], int(node[-1]) if node[-1].isdigit() else None
+    if node.endswith("b"):
+        bit = int(node[-2])
+        return f"vdd*(1-k{bit}_level)"
+    bit = BIT_OF_UNIT[index] if kind[-2:] in ("kx", "qx") else BIT_OF_BRANCH[index]
+    reference = {"kx": "kx2", "qx": "qx2", "ky": "ky2", "kz": "kz2"}[kind[-2:]]
+    on = fitted(points, f"xdut.xbias.{reference}")
+    return f"vdd+({on}-vdd)*k{bit}_level"
+
+
 def table(points):
     """Nodeset lines from {(corner, range): {node: volts}}."""
     lines = []
     for node in sorted(points[("tt", 0)]):
         if node in FIXED:
             continue
-        terms = []
-        for setting in (0, 1):
-            missing = [corner for corner, _ in CORNERS if node not in points[(corner, setting)]]
-            if missing:
-                raise MeasureError(f"node {node} is missing at {', '.join(missing)}, RANGE={setting}")
-            c0, c1, c2 = quadratic([points[(corner, setting)][node] for corner, _ in CORNERS])
-            weight = "(1-range_level)" if setting == 0 else "range_level"
-            terms.append(f"({c0:.4f}{c1:+.4f}*(vdd-1.8){c2:+.4f}*(vdd-1.8)*(vdd-1.8))*{weight}")
-        lines.append(f".nodeset v({node})={{{'+'.join(terms)}}}")
+        value = switched(points, node) if SWITCHED.match(node) else fitted(points, node)
+        lines.append(f".nodeset v({node})={{{value}}}")
     return lines
 
 
