@@ -92,10 +92,10 @@ model datasheet:
 	@exit 1
 
 # the integrator core: drawn, extracted and matched, and its picture
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(CURDIR)/$(VENV)/bin/python
 GDS := build/layout/rutin_integrator.gds
 
-$(GDS): layout/rutin_integrator.py
+$(GDS): layout/rutin_integrator.py $(VENV)/ready
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/rutin_integrator.py $@
 

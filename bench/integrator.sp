@@ -23,9 +23,10 @@ xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * The compressed nodes carry UT of unlike n and p halves, so a ratio of their voltages
 * has no current scale. A compressor at the input and an expander at the output run their
-* n and p halves at I0 and unit w/l like the integrator's own cells, so their conversions
-* cancel and i_out/i_in = w_u/s with w_u = 2*I0/(C*UT), the f0 of the two-integrator loop.
-iac 0 vin dc 0 ac 1
+* n and p halves at I0 and unit w/l like the integrator's own cells. The compressor has two
+* units a half, so a source of twice the unit current makes the conversions cancel, and
+* i_out = w_u/s with w_u = 2*I0/(C*UT), the f0 of the two-integrator loop.
+iac 0 vin dc 0 ac 2
 xcomp vin vbn vbp 0 rutin_compressor
 xdut vdd 0 vin vout vq vbn vbp vcn pre rutin_integrator
 xexp vdd 0 vout iout vbn vbp vcn rutin_expander

@@ -26,10 +26,10 @@ vk0 k0 0 {k0_level*vdd}
 * ptat reference
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
 
-* previous stage, two tones each peaking at fs_rms
+* previous stage, two tones at the full scale of RANGE=1, which follows I0 up ten times
 erest rest 0 xdut.vq 0 1
-isig1 rest src dc 0 ac 1 sin(0 {fs_rms} {f_low})
-isig2 rest src dc 0 sin(0 {fs_rms} {f_high})
+isig1 rest src dc 0 ac 1 sin(0 {10*fs_rms} {f_low})
+isig2 rest src dc 0 sin(0 {10*fs_rms} {f_high})
 vsrc src iin 0
 rsrc iin rest 10G
 

@@ -8,8 +8,17 @@ CAP_W = 70.4
 CAP_COLS = 5
 # dummy ring: strips of unit length, narrower than a unit to save area
 RING_W = 10.0
+# translinear unit, one finger a unit: an 8 um finger falls in another model bin,
+# with 16% more pfet current than the 32 um schematic device at the same gate voltage
+UNIT_W = 32
+UNIT_L = 1
+FINGER = UNIT_W
+# divider pairs, two units
+PAIR_W = 64
+# precharge pair, ten units
+PRE_W = 320
 # p half of the C+ cell
-CP_WP = 8.0
+CP_WP = 32
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -33,39 +42,62 @@ TRUNK = 2.0
 CAP_GAP = 3.0
 PLATE = 4.0
 
-D = "dummy"
+D = ("dummy", FINGER, UNIT_L)
+# a tap strip across the row, so no diffusion is 15 um from a tap (LU.2, LU.3)
+T = ("tap",)
+
+
+def weave(pattern, *devices):
+    """Fingers in the order of pattern, letter a for the first device, b for the next, t a tap strip."""
+    for i, (w, *_) in enumerate(devices):
+        assert pattern.count("abcd"[i]) * FINGER == w
+    return [T if c == "t" else (FINGER,) + devices["abcd".index(c)][1:] for c in pattern]
+
 
 # rows from the bottom: (kind, ring net, devices as (w, l, d, g, s) or D)
 # divider pairs abba between dummies, then the divider followers, the cascodes and the switches
-n_quads = [D,
-           (8, 8, "ba", "ba", "sa"), (8, 8, "da", "x", "sa"), (8, 8, "da", "x", "sa"), (8, 8, "ba", "ba", "sa"),
-           D,
-           (8, 8, "bb", "bb", "sb"), (8, 8, "db", "x2", "sb"), (8, 8, "db", "x2", "sb"), (8, 8, "bb", "bb", "sb"),
-           D,
-           (1, 8, "sa", "da", "vss"), (1, 8, "sb", "db", "vss"),
-           (8, 2, "d", "vcn", "an"), (8, 2, "d", "vcn", "qm"),
-           (0.42, 1, "gn", "pre", "pq"), (0.42, 1, "gp", "pre", "pq"), (0.42, 1, "vout", "pre", "pq"),
-           (0.42, 1, "gn", "preb", "vss"), (0.42, 1, "preb", "pre", "vss")]
-# unit halves next to the channel, each beside the one it is matched to in its loop,
-# precharge fingers beyond them
-n_units = [D,
-           (8, 8, "vout", "ba", "vbn"), (8, 8, "x", "x", "vbn"), (8, 8, "x", "vin", "vbn"), (8, 8, "an", "vout", "vbn"),
-           (8, 8, "x2", "x2", "vbn"), (8, 8, "y", "bb", "vbn"), (8, 8, "b", "b", "vbn"), (8, 8, "qm", "b", "vbn"),
-           (8, 8, "pq", "pq", "vbn")] + [(8, 8, "pq", "gn", "vbn")] * 10 + [D]
-p_units = [D,
-           (8, 8, "x", "x", "vbp"), (8, 8, "x2", "x", "vbp"), (8, 8, "x", "vin", "vbp"), (CP_WP, 8, "b", "vout", "vbp"),
-           (8, 8, "ba", "vq", "vbp"), (8, 8, "bb", "vq", "vbp"), (8, 8, "y", "y", "vbp"),
-           (8, 8, "vout", "y", "vbp"), (8, 8, "bb", "vq", "vbp"), (8, 8, "ba", "vq", "vbp"),
-           (8, 8, "pq", "pq", "vbp")] + [(8, 8, "pq", "gp", "vbp")] * 10 + [D]
+n_quads = ([D] + weave("abba", (PAIR_W, UNIT_L, "ba", "ba", "sa"), (PAIR_W, UNIT_L, "da", "x", "sa")) +
+           [D, T, D] + weave("abba", (PAIR_W, UNIT_L, "bb", "bb", "sb"), (PAIR_W, UNIT_L, "db", "x2", "sb")) +
+           [D, T,
+            (1, 8, "sa", "da", "vss"), (1, 8, "sb", "db", "vss"),
+            (8, 2, "d", "vcn", "an"), (8, 2, "d", "vcn", "qm"),
+            (0.42, 1, "gn", "pre", "pq"), (0.42, 1, "gp", "pre", "pq"), (0.42, 1, "vout", "pre", "pq"),
+            (0.42, 1, "gn", "preb", "vss"), (0.42, 1, "preb", "pre", "vss")])
+
+
+def pairs(*devices):
+    """Unit halves by twos, a unit beside the one it is matched to in its loop."""
+    return sum((weave("ab", *devices[i:i + 2]) for i in range(0, len(devices), 2)), [])
+
+
+# the precharge unit centred in the ten of the wide one
+PRE = "bbbtbbabbtbbb"
+# unit halves next to the channel, precharge beyond them
+n_units = ([D] +
+           pairs((UNIT_W, UNIT_L, "vout", "ba", "vbn"), (UNIT_W, UNIT_L, "x", "x", "vbn"),
+                 (UNIT_W, UNIT_L, "x", "vin", "vbn"), (UNIT_W, UNIT_L, "an", "vout", "vbn")) + [T] +
+           pairs((UNIT_W, UNIT_L, "x2", "x2", "vbn"), (UNIT_W, UNIT_L, "y", "bb", "vbn"),
+                 (UNIT_W, UNIT_L, "b", "b", "vbn"), (UNIT_W, UNIT_L, "qm", "b", "vbn")) + [T] +
+           weave(PRE, (UNIT_W, UNIT_L, "pq", "pq", "vbn"), (PRE_W, UNIT_L, "pq", "gn", "vbn")) + [D])
+# the quadrant references and the y mirror in one common-centroid group
+p_units = ([D] +
+           pairs((UNIT_W, UNIT_L, "x", "x", "vbp"), (UNIT_W, UNIT_L, "x2", "x", "vbp"),
+                 (UNIT_W, UNIT_L, "x", "vin", "vbp"), (CP_WP, UNIT_L, "b", "vout", "vbp")) + [T] +
+           weave("abcdba",
+                 (2 * UNIT_W, UNIT_L, "ba", "vq", "vbp"), (2 * UNIT_W, UNIT_L, "bb", "vq", "vbp"),
+                 (UNIT_W, UNIT_L, "y", "y", "vbp"), (UNIT_W, UNIT_L, "vout", "y", "vbp")) + [T] +
+           weave(PRE, (UNIT_W, UNIT_L, "pq", "pq", "vbp"), (PRE_W, UNIT_L, "pq", "gp", "vbp")) + [D])
 # denominator copies, common centroid, then their cascodes interleaved
-p_mirror = [D] + [(8, 8, "dm", "d", "vdd"), (8, 8, "am", "d", "vdd"), (8, 8, "bm", "d", "vdd"),
-                  (8, 8, "bm", "d", "vdd"), (8, 8, "am", "d", "vdd"), (8, 8, "dm", "d", "vdd")] + [D] + [
-           (8, 1, "d", "d", "dm"), (8, 1, "da", "d", "am"), (8, 1, "db", "d", "bm")] * 4 + [
+p_mirror = [("dummy", 8, 8)] + [(8, 8, "dm", "d", "vdd"), (8, 8, "am", "d", "vdd"), (8, 8, "bm", "d", "vdd"),
+                                (8, 8, "bm", "d", "vdd"), (8, 8, "am", "d", "vdd"), (8, 8, "dm", "d", "vdd")] + [
+           ("dummy", 8, 8)] + [(8, 1, "d", "d", "dm"), (8, 1, "da", "d", "am"), (8, 1, "db", "d", "bm")] * 4 + [
            ("dummy", 8, 1),
            (0.42, 1, "gp", "pre", "vdd"), (0.42, 1, "preb", "pre", "vdd")]
 ROWS = [("n", "vss", n_quads), ("n", "vss", n_units), ("p", "vbp", p_units), ("p", "vdd", p_mirror)]
 TRUNKS = ["vss", "vdd", "vbp", "vbn", "vq", "vcn", "pre", "vin", "vout", "pq", "gn", "gp", "preb",
           "ba", "bb", "x", "x2", "y", "b", "an", "qm", "d", "da", "db"]
+# in-loop nets on the tracks nearest the devices, for short stubs
+NEAR = ["x", "ba", "bb", "x2", "y", "sa", "sb", "b", "an", "qm", "d", "da", "db", "dm", "am", "bm"]
 PORTS = ["vdd", "vss", "vin", "vout", "vq", "vbn", "vbp", "vcn", "pre"]
 
 ly = db.Layout()
@@ -108,6 +140,8 @@ def mos(x, y, kind, w, l, nets, ring):
             box("li", cx - 0.165, ring[1] - RW + 0.085, cx + 0.165, ly1)
             continue
         box("li", cx - 0.165, ly0, cx + 0.165, ly1)
+        # met1 from the top of the diffusion only: li carries the pA, and less stub beside stub
+        ly0 = max(ly0, ly1 - 0.7)
         for cy in column(ly0, ly1, 0.17, 0.36, 0.0):
             cut("mcon", cx, cy, 0.17)
         stubs.append((nets[side], cx, ly0 - 0.07))
@@ -164,9 +198,12 @@ for kind, ring_net, devices in ROWS:
     x = ix0 + RING_GAP + 0.3
     tallest = 0.0
     places = []
+    strips = []
     for device in devices:
-        if device == D:
-            device = ("dummy", 8, 8)
+        if device == T:
+            strips.append(x + 0.1)
+            x += 0.1 + RW + 1.1
+            continue
         if device[0] == "dummy":
             w, l, nets = device[1], device[2], None
         else:
@@ -183,9 +220,14 @@ for kind, ring_net, devices in ROWS:
     for px, w, l, nets in places:
         stubs += mos(px, base, kind, w, l, nets, ring)
     ring_of(kind, *ring)
+    for sx in strips:
+        box("tap", sx, iy0, sx + RW, iy1)
+        box("psdm" if kind == "n" else "nsdm", sx - 0.13, iy0, sx + RW + 0.13, iy1)
+        box("li", sx + 0.085, iy0 - RW + 0.085, sx + RW - 0.085, iy1 + RW - 0.085)
+        for cy in column(iy0, iy1, 0.17, 1.0, 0.3):
+            cut("licon", sx + RW / 2, cy, 0.17)
 
-    order = [ring_net] + [net for net in TRUNKS if net != ring_net and any(s[0] == net for s in stubs)]
-    order += sorted({s[0] for s in stubs} - set(order))
+    order = list(dict.fromkeys([ring_net] + [net for net in NEAR + TRUNKS if any(s[0] == net for s in stubs)]))
     track_y = {net: iy1 + RW + 1.2 + i * TRACK for i, net in enumerate(order)}
     for net, cx, sy in stubs:
         ty = track_y[net]
