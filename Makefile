@@ -107,7 +107,7 @@ clean:
 	rm -rf build spec
 
 # Newton's starting guesses for the filter benches, refitted after a circuit change
-nodesets: $(VENV)/ready
+nodesets: $(VENV)/ready $(GDS)
 	mkdir -p build/nodesets
 	printf 'include = "signoff/rutin.toml"\n\n[[bench]]\nname = "oppoint"\ndeck = "bench/oppoint.sp"\n' > build/nodesets/nodesets.toml
 	signoff sim build/nodesets/nodesets.toml oppoint --corner ss_cold,tt,ff_hot --samples 0 -j 3 --out build/nodesets/run

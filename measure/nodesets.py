@@ -2,7 +2,8 @@
 
 Each node's voltage is fitted as a quadratic in vdd through the operating points at
 ss_cold (1.62 V), tt (1.8 V) and ff_hot (1.98 V), one fit for each RANGE setting, so
-that every corner starts Newton close to its own solution.
+that every corner starts Newton close to its own solution. The points come from the
+netlist that the rows simulate, so the drawn integrator's nodes carry their extracted names.
 """
 
 import pathlib
