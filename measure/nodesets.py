@@ -26,11 +26,18 @@ BIT_OF_BRANCH = {1: 0, 2: 1, 4: 2}
 
 def read_nodes(path):
     """Node voltages from an ngspice wrnodev file."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
     nodes = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        match = re.match(r"\.ic v\((\S+)\) = (\S+)$", line.strip())
-        if match:
-            nodes[match[1]] = float(match[2])
+    for line in text.splitlines():
+        if not line.startswith(".ic"):
+            continue
+        match = re.match(r"\.ic v\((\S+)\) = ([-+0-9.eE]+)$", line.strip())
+        if not match:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        nodes[match[1]] = float(match[2])
     if not nodes:
         raise MeasureError(f"{path} holds no node voltages")
     return nodes
