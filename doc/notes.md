@@ -55,19 +55,19 @@ twotone and step were run at tt with reltol halved to 5e-6 and the maximum time 
 
 ## In-loop node capacitances
 
-Each node's capacitance was read at the quiescent point from its impedance to an ac current injected at 100 kHz, where the node's 2I0/UT conductance is negligible (scratch ac runs of the whole filter at tt, schematic). C is the integrating node's own 94.1 pF.
+Each node's capacitance is read at the quiescent point from its impedance to an ac current injected at 100 kHz, where the node's own conductance is negligible. C is the integrating node's own capacitance. The first table is the first cut at tt (94.1 pF of C, 8/8 units). The second is the present design, from the same injection in a scratch copy of the two-tone deck at tt with the integrator's schematic, and with the wiring of the extracted integrator added from `signoff run signoff/integrator.toml` (its wiring capacitance per net).
 
-| Node | C_node | C_node/C |
-|---|---|---|
-| chp (summer output) | 1.41 pF | 0.0148 |
-| x (splitter, each integrator) | 0.65 pF | 0.0068 |
-| ba (quadrant 1 output gate) | 0.42 pF | 0.0044 |
-| x2 (quadrant 2 reflection) | 0.41 pF | 0.0043 |
-| bb (quadrant 2 output gate) | 0.42 pF | 0.0044 |
-| y (quadrant 2 output mirror) | 0.24 pF | 0.0025 |
-| d (denominator, not in the signal path) | 0.92 pF | 0.0097 |
+| Node | First cut | C_node/C | Present, schematic | Extracted wiring | C_node/C, extracted |
+|---|---|---|---|---|---|
+| chp (summer output) | 1.41 pF | 0.0148 | 1.02 pF | outside the integrator | 0.0102 |
+| x (splitter, each integrator) | 0.65 pF | 0.0068 | 0.45 pF | 52 fF | 0.0050 |
+| ba (quadrant 1 output gate) | 0.42 pF | 0.0044 | 0.31 pF | 51 fF | 0.0036 |
+| x2 (quadrant 2 reflection) | 0.41 pF | 0.0043 | 0.27 pF | 45 fF | 0.0031 |
+| bb (quadrant 2 output gate) | 0.42 pF | 0.0044 | 0.31 pF | 55 fF | 0.0036 |
+| y (quadrant 2 output mirror) | 0.24 pF | 0.0025 | 0.18 pF | 31 fF | 0.0021 |
+| d (denominator, not in the signal path) | 0.92 pF | 0.0097 | 0.92 pF | | 0.0092 |
 
-The two quadrants carry half the signal each, so an integrator adds the mean of its two paths, 0.0146. Over chp and both integrators the sum is about 0.044, above the 0.037 budget of the architecture. The measured Q is 2.06 to 2.07 at the three corners (ac bench), inside its row, but the gain row pays for it: BP gain is +0.43 to +0.63 dB. The largest term is chp, which carries the gates of three expanders besides the summer and integrator 1.
+C is now 100.1 pF. The two quadrants carry half the signal each, so an integrator adds the mean of its two paths. In the first cut that was 0.0146 an integrator and the sum over chp and both integrators was 0.044, above the 0.037 budget of the architecture. In the present design the sum is 0.030 on the schematic and 0.033 with the extracted wiring, inside the budget: the 32/1 units have half the gate area of the 8/8 ones. chp still carries the summer's diodes, the S+ cell's, K pair's and LP pair's drains and three expander gates (HP, notch, AP). The present Q is 1.93 to 1.97 at the corners (sign-off run).
 
 ## Compressor node ringing with a light source
 
@@ -92,3 +92,121 @@ These failures were met while the bias block was built, each in scratch runs of 
 | K 57% high at ff | the K switches on the vdd side put the off units' junctions on the output node | switches at the output, one per bit |
 | small-K errors on vkp | the fold ran at I0 while the line carries K*I0 | a K-proportional fold and 2 pF of compensation |
 | timer output crossover of 0.5 uA for 0.3 ms | the output stage passed slowly through mid-rail | a regenerative pull-up |
+
+## The integrator's gain depends on the sign of its state
+
+A linear sinh-domain integrator needs the cosh cell's output to follow the derivative of the expanders' sinh, S'(vout) over C(vout) constant. A static check holds vin 10 mV above and below vq, sweeps vout about vq with the lines from rutin_bias, and forms i_C times S'(vout) over S(vin), with S(v) read from an expander on the same node and normalised to 1 at vq (scratch dc sweeps of rutin_integrator with its subcells, schematic). In the first cut the ratio fell to 0.82 at 60 mV below vq and rose to 1.05 above, at tt.
+
+The cause is the kit's pfet in weak inversion at W/L = 1. Its local slope U = I/(dI/dVgs) moves with current while the nfet's stays put (scratch dc sweeps of single devices, tt, source on the line level):
+
+| Device | 20 pA | 150 pA | 450 pA | 1.5 nA | 4.5 nA |
+|---|---|---|---|---|---|
+| pfet 8/8 | 34.6 mV | 40.0 mV | 45.1 mV | 51.9 mV | 56.5 mV |
+| pfet 32/1 | 33.0 mV | 33.5 mV | 34.4 mV | 35.8 mV | 38.4 mV |
+| nfet 8/8 | 36.1 mV | 36.4 mV | 36.8 mV | 37.4 mV | 38.3 mV |
+| nfet 32/1 | 36.2 mV | 36.3 mV | 36.4 mV | 36.5 mV | 36.8 mV |
+
+A fixed width for the cosh cell's p half can match one current only, which is why the three earlier attempts on that width helped little. At W/L = 32 the pfet stays nearly exponential up to the currents of RANGE=1, so every translinear unit (gate on a compressed node or on vq, source on a line, and the mirrors on the lines) is now 32/1 for both types, and the cosh cell's p half is a plain unit. The static check, first cut against the present design:
+
+| Corner, RANGE | -90 mV | -60 mV | -30 mV | +30 mV | +60 mV | +90 mV |
+|---|---|---|---|---|---|---|
+| tt, 0, first cut | 0.753 | 0.825 | 0.911 | 1.047 | 1.046 | 1.018 |
+| tt, 0 | 0.924 | 0.972 | 0.998 | 0.997 | 0.996 | 0.986 |
+| ss_cold, 0 | 0.885 | 0.948 | 0.989 | 0.997 | 0.994 | 0.979 |
+| ff_hot, 0 | 0.866 | 0.985 | 1.009 | 1.012 | 1.029 | 1.030 |
+| tt, 1, first cut | 0.757 | 0.795 | 0.871 | 1.109 | 1.128 | 1.077 |
+| tt, 1 | 0.825 | 0.900 | 0.961 | 1.014 | 1.010 | 0.987 |
+| ss_cold, 1 | 0.768 | 0.855 | 0.937 | 1.025 | 1.018 | 0.987 |
+| ff_hot, 1 | 0.888 | 0.944 | 0.982 | 1.007 | 1.007 | 0.994 |
+
+At full scale the states swing about 30 mV, where the ratio now stays within 1.2% at RANGE=0. RANGE=1 keeps a larger error below vq, from the pfet's slope above 1.5 nA.
+
+## Dynamic range
+
+The budget below is for the present design at 70 pA, the declared full scale. Noise is the .noise estimate of the band-pass output at the quiescent point from 0.5 to 50 Hz, split by block from the per-device contributions (scratch copies of the two-tone deck at each corner, integrator schematic). The 1% IMD3 level comes from the sweep below. The SNR is from the sign-off run with the extracted integrator.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Output noise | 0.327 pA | 0.297 pA | 0.350 pA |
+| bias block | 48.4% | 48.9% | 47.8% |
+| of which the iref diode and its range copy (xra, xr0a) | 19.6% | 19.6% | 20.3% |
+| of which the vq diode and its source (xq, xpq) | 7.5% | 7.9% | 7.2% |
+| summer | 13.1% | 12.9% | 12.5% |
+| integrator 2 | 12.8% | 12.3% | 13.2% |
+| integrator 1 | 11.5% | 11.1% | 12.3% |
+| BP expander | 11.2% | 11.8% | 11.4% |
+| compressor | 3.0% | 2.9% | 2.8% |
+| flicker, all devices | 12.0% | 12.8% | 11.5% |
+| Input rms at 1% IMD3 | 120 pA | 91 pA | 80 pA |
+| SNR at 70 pA | 45.8 dB | 47.2 dB | 44.7 dB |
+
+The iref diode's own noise reaches the output through vq, which every line follows while the states sit on capacitors to vss. The tone loss at ff_hot (f0 at 13.0 Hz against 11.4 Hz at ss_cold) and its higher noise still make ff_hot the worst corner. Reaching 50 dB at ff_hot at this full scale needs the noise down by 5.3 dB, or full scale up by the same with IMD3 held.
+
+## Two-tone sweep
+
+`signoff sim signoff/rutin.toml twotone --corner tt,ss_cold,ff_hot --samples 0 --at fs_rms=40p,60p,80p,100p,120p,150p`, run once outside CI on the present design with the integrator's schematic (before it was drawn in the 32/1 units). The input is the rms of both tones together. IMD2 is the worse of the f1 + f2 and f2 - f1 products over the mean tone.
+
+| Input rms | IMD3 tt | IMD3 ss_cold | IMD3 ff_hot | IMD2 tt | IMD2 ss_cold | IMD2 ff_hot | SNR tt | SNR ss_cold | SNR ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| 40 pA | 0.17% | 0.28% | 0.25% | 0.73% | 1.05% | 0.50% | 40.9 dB | 42.3 dB | 39.7 dB |
+| 60 pA | 0.36% | 0.56% | 0.57% | 1.07% | 1.53% | 0.73% | 44.4 dB | 45.8 dB | 43.3 dB |
+| 80 pA | 0.57% | 0.85% | 1.00% | 1.39% | 1.97% | 0.93% | 46.9 dB | 48.3 dB | 45.8 dB |
+| 100 pA | 0.78% | 1.12% | 1.55% | 1.67% | 2.36% | 1.11% | 48.9 dB | 50.3 dB | 47.8 dB |
+| 120 pA | 0.99% | 1.37% | 2.19% | 1.93% | 2.71% | 1.28% | 50.5 dB | 51.8 dB | 49.4 dB |
+| 150 pA | 1.29% | 1.68% | 3.29% | 2.27% | 3.18% | 1.50% | 52.4 dB | 53.8 dB | 51.4 dB |
+
+In the first cut IMD3 reached 1% near 55 pA at ss_cold. Full scale is declared at 70 pA (bench/fullscale.inc), 1.2 dB below the 1% level at ff_hot. The sign-off run gives IMD3 of 0.48 to 0.81% there with the extracted integrator.
+
+## Attempts at the snr row
+
+The row needs 50 dB at every corner. The first three attempts were on the cosh cell's p width (section on two-tone linearity). This round's attempts, each judged at tt, ss_cold and ff_hot:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 4 | integration capacitor 7% larger, centring f0 on the tones | ff_hot loses less tone level, f0 now 11.4 to 13.0 Hz (sign-off run); kept |
+| 5 | every translinear unit 32/1 in place of 8/8, full scale raised to 70 pA | 1% IMD3 from 55 pA to 80 pA at the worst corner, SNR from 38.5 to 44.7 dB at ff_hot (sign-off run); kept |
+| 6 | integration capacitors returned to vq in place of vss, so that noise on vq moves the states with the lines | noise 0.322 to 0.267 pA at tt, but IMD3 at 40 pA rose from 0.21 to 0.26% as the states' currents moved vq, and the SNR at the 1% IMD3 level stayed at 50.2 to 50.4 dB at tt (scratch two-tone runs of an earlier 32/1 variant); not kept |
+
+A fourfold current in the vq diode, to cut its share of the noise, was tried at tt before the nodeset table existed and did not reach an operating point, so it has no figure. The best figure is 44.7 dB at ff_hot, and the row stays pending. A quieter reference for vq (a filter well below the band, bypassed during precharge and after a RANGE edge) and a larger I0 with C are the next steps; each factor of 1.41 in both buys 1.5 dB for 1.41 times the power and capacitor area.
+
+## Operating points that Newton could not find
+
+With the 32/1 units the filter's operating point failed at 1.95 V and above at ff, 70 C, and at RANGE=1 at tt and ss_cold, although a transient from power-up settled at vq at each of them. Newton from the old nodesets (0.39 V on five nodes) started the bias block's followers far from their solution and diverged, and gmin and source stepping did not recover. Loosening reltol to 1e-3 converged, which the benches do not allow. The fix is a nodeset table, bench/nodeset.inc, made by `make nodesets` from the oppoint bench at ss_cold, tt and ff_hot at both RANGE settings: each node is a quadratic in vdd through the three corners, weighted by range_level, and the K code's switched branches follow their bit's level. Newton then converges at every corner, K code and mismatch sample at reltol 1e-5. The start-up bench zeroes every node of the table with bench/discharged.inc, because a uic transient starts a node from its nodeset. Supply and temperature pairs away from the three corners (0 C at 1.98 V) can still fail, which the corner runs record.
+
+## Range ratio above 11 at ff_hot
+
+With the 32/1 units the f0 ratio came out 10.73 at tt and 11.77 at ff_hot with eleven range units (ac bench, schematic). The tenth unit had made up for the nfet's slope rising with current, which the 32/1 units no longer show. The range mirror is back to ten units, and the ratio is 9.71 to 10.71 (sign-off run).
+
+## Compressor node ringing after the unit change
+
+With two 32/1 units a half the compressor node's conductance doubled, and the loopstep bench showed 33 to 40% overshoot with a 0.05 pF source against the 15% bound. The MIM capacitor on the node went from 22 to 45 um, 2.4 pF on the node in all, and the overshoot is 9.5 to 10.7% (sign-off run).
+
+## Bias followers ringing in the bias bench
+
+After the unit change the bias bench showed vkp rebounding by 29 to 54%. The bench still loaded the lines with 8/8 copies, far smaller wells and junctions than the new units. With its loads redrawn in 32/1 units the rebounds are 0 to 9.4% (sign-off run).
+
+## Gain over mismatch
+
+The first cut had 1 of 20 samples at +1.05 dB. These attempts were judged on the ac bench's 20 samples at tt (schematic, 8/8 units unless stated):
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | notch and AP from the summer's identities, four-unit compressor, S+ cell, K pair and BP expander | gain +0.44 dB, samples +0.19 to +0.72 dB |
+| 2 | as 1, K pair 5% wide | gain +0.01 dB, samples -0.25 to +0.28 dB, but the notch was only 19.2 dB below BP at ff_hot |
+| 3 | old notch and AP wiring, four-unit devices, K pair 5% wide | gain +0.06 dB, samples -0.20 to +0.33 dB, notch 24 to 27 dB down |
+| 4 | 32/1 units, compressor and S+ cell two units a half, K pair and BP expander single units, K pair 5% wide | gain -0.09 to -0.44 dB at the corners, samples -0.72 to +0.33 dB (sign-off run, extracted integrator) |
+
+In attempt 2 the notch failed because K·S(cbp) lags S(iin) by about twice the in-loop sum at the band-pass peak (2.6 against 7.9 degrees), which leaves a quadrature residual that ihp + ilp does not have. The BP gain at f0 is K times the real Q, so the same in-loop capacitance that raises Q raises the gain, and the 5% wider K pair returns both. A four-unit device drawn as one 64/2 transistor does not match the 32/1 units (the compressor node rested 20 mV below vq in a scratch run), so the compressor and the S+ cell use two parallel units a half, whose factor of two cancels between them exactly.
+
+## Layout
+
+The integrator is drawn by layout/rutin_integrator.py and signed off by `signoff run signoff/integrator.toml`.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| unity-gain frequency 4% low on the extracted netlist | met4 over each MIM unit's met3 plate counted as wiring, 4.3 pF on vout | each unit contacted by one 1.2 um met4 strip, 0.30 pF on vout |
+| unity-gain frequency 16% high on the extracted netlist | 32 um units drawn as four 8 um fingers fall in another model bin and carry 16% more at the same gate voltage | each unit drawn as one 32 um finger |
+| Magic latch-up errors (LU.2, LU.3) | 32 um tall diffusion more than 15 um from a tap | tap strips across the rows, between the matched groups |
+| block bench at 6.5 Hz on the schematic too | the compressor at its input converts at 4 I0 since it has two units a half | the bench's source is two units of current |
+
+The denominator mirrors' upper devices (32/1) are still drawn as four 8 um fingers. They match each other, so the unity-gain frequency agrees with the schematic within 0.4%, but they sit in the other model bin. Two integrators take 0.30 mm², over the architecture's 0.2 mm² area budget, which is a plan figure and not a row. About two thirds of the width beside the device rows under the capacitor array is empty.
