@@ -6,10 +6,10 @@ The runs were these commands, from the project's root, on the netlists named:
 
 | Run | Command | Netlists |
 |---|---|---|
-| sweep | `signoff sim signoff/rutin.toml ac twotone twotone_r1 --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 --samples 0 -j 2 --out build/corners/sweep` | schematic |
-| mismatch | `signoff sim signoff/rutin.toml ac --corner tt --samples 20 -j 2 --out build/corners/mismatch` | schematic |
+| sweep | `signoff sim signoff/rutin.toml ac twotone twotone_r1 --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 --samples 0 -j 2 --out build/corners/sweep` | extracted, schematic |
+| mismatch | `signoff sim signoff/rutin.toml ac --corner tt --samples 20 -j 2 --out build/corners/mismatch` | extracted, schematic |
 
-The run ended at 2026-12-23 01:21 UTC, and took 10.2 minutes on two cores.
+The run ended at 2026-12-23 03:04 UTC, and took 5.6 minutes on two cores.
 
 A run that stopped shows its first error in the Run column and the figures it printed before it stopped.
 
@@ -17,52 +17,52 @@ A run that stopped shows its first error in the Run column and the figures it pr
 
 | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 12.84 | 1.996 | 0.1167 | 9.498 | 1.999 | 0.2914 | 0.05319 | -1.34 | ran |
-| ff | 1.62 | 70 | low | 13.75 | 2.036 | 0.148 | 9.72 | 2.004 | 0.3231 | 0.306 | -1.116 | ran |
-| ff | 1.98 | 0 | low | 12.9 | 1.989 | 0.117 | 9.497 | 1.999 | 0.2943 | 0.08058 | -1.296 | ran |
-| ff | 1.98 | 70 | low | 13.79 | 2.026 | 0.1467 | 9.717 | 2.004 | 0.3255 | 0.3327 | -1.063 | ran |
-| ss | 1.62 | 0 | high | 10.2 | 1.935 | -0.05767 | 9.699 | 1.931 | 0.09702 | 0.008622 | -1.468 | ran |
-| ss | 1.62 | 70 | high | 10.96 | 1.976 | -0.01696 | 9.844 | 1.939 | 0.1267 | 0.2556 | -1.233 | ran |
-| ss | 1.98 | 0 | high | 10.25 | 1.928 | -0.05699 | none | none | none | 0.03728 | -1.421 | Error: The operating point could not be simulated successfully. |
-| ss | 1.98 | 70 | high | 11 | 1.965 | -0.01791 | 9.841 | 1.938 | 0.1289 | 0.2829 | -1.176 | ran |
-| tt | 1.62 | 0 | typical | 11.4 | 1.963 | 0.02168 | 9.598 | 1.963 | 0.1856 | 0.03095 | -1.403 | ran |
-| tt | 1.62 | 70 | typical | 12.23 | 2.004 | 0.05906 | 9.78 | 1.969 | 0.2161 | 0.2802 | -1.175 | ran |
-| tt | 1.98 | 0 | typical | 11.46 | 1.956 | 0.02218 | none | none | none | 0.05891 | -1.358 | Error: The operating point could not be simulated successfully. |
-| tt | 1.98 | 70 | typical | 12.27 | 1.994 | 0.05829 | 9.777 | 1.969 | 0.2185 | 0.3071 | -1.121 | ran |
+| ff | 1.62 | 0 | low | 14.31 | 1.961 | 0.001431 | 9.536 | 1.944 | 0.0794 | -0.0119 | 0.1474 | ran |
+| ff | 1.62 | 70 | low | 12.9 | 1.936 | -0.4441 | 10.72 | 1.95 | 0.01722 | 0.3454 | 0.8485 | ran |
+| ff | 1.98 | 0 | low | 14.38 | 1.954 | 0.003627 | none | none | none | 0.01911 | 0.1978 | Error: The operating point could not be simulated successfully. |
+| ff | 1.98 | 70 | low | 12.95 | 1.927 | -0.4381 | 10.71 | 1.95 | 0.02126 | 0.3868 | 0.9205 | ran |
+| ss | 1.62 | 0 | high | 11.4 | 1.967 | -0.1003 | 9.708 | 1.941 | -0.03241 | -0.07112 | 0.067 | ran |
+| ss | 1.62 | 70 | high | 10.73 | 1.96 | -0.308 | 10.46 | 1.951 | -0.07308 | 0.2043 | 0.5807 | ran |
+| ss | 1.98 | 0 | high | 11.46 | 1.959 | -0.0983 | none | none | none | -0.03991 | 0.1198 | Error: The operating point could not be simulated successfully. |
+| ss | 1.98 | 70 | high | 10.78 | 1.949 | -0.3049 | 10.45 | 1.95 | -0.06946 | 0.2427 | 0.6552 | ran |
+| tt | 1.62 | 0 | typical | 12.73 | 1.964 | -0.05242 | 9.621 | 1.942 | 0.01971 | -0.04203 | 0.1058 | ran |
+| tt | 1.62 | 70 | typical | 11.79 | 1.95 | -0.3475 | 10.53 | 1.95 | -0.03015 | 0.2661 | 0.6915 | ran |
+| tt | 1.98 | 0 | typical | 12.79 | 1.956 | -0.05037 | none | none | none | -0.01101 | 0.1574 | Error: The operating point could not be simulated successfully. |
+| tt | 1.98 | 70 | typical | 11.84 | 1.94 | -0.3434 | 10.53 | 1.95 | -0.02637 | 0.3057 | 0.7648 | ran |
 
 ## twotone, sweep run
 
 | Process | Supply (V) | Temp (C) | Passives | IMD3 (%) | IMD2 (%) | signal (pA rms) | noise (pA rms) | SNR (dB) | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 0.5265 | 3.153 | 37.08 | 0.2679 | 42.82 | ran |
-| ff | 1.62 | 70 | low | 0.1734 | 1.1 | 33.04 | 0.3243 | 40.16 | ran |
-| ff | 1.98 | 0 | low | 0.5145 | 3.127 | 36.87 | 0.2695 | 42.72 | ran |
-| ff | 1.98 | 70 | low | 0.1681 | 1.082 | 32.88 | 0.326 | 40.07 | ran |
-| ss | 1.62 | 0 | high | 0.4544 | 2.7 | 35.79 | 0.2505 | 43.1 | ran |
-| ss | 1.62 | 70 | high | 0.2087 | 1.263 | 38.74 | 0.3032 | 42.13 | ran |
-| ss | 1.98 | 0 | high | 0.4499 | 2.688 | 36.04 | 0.2521 | 43.1 | ran |
-| ss | 1.98 | 70 | high | 0.2035 | 1.238 | 38.83 | 0.305 | 42.1 | ran |
-| tt | 1.62 | 0 | typical | 0.4796 | 3.052 | 39.5 | 0.2586 | 43.68 | ran |
-| tt | 1.62 | 70 | typical | 0.2212 | 1.225 | 38.72 | 0.313 | 41.85 | ran |
-| tt | 1.98 | 0 | typical | 0.4771 | 3.03 | 39.53 | 0.2602 | 43.63 | ran |
-| tt | 1.98 | 70 | typical | 0.2171 | 1.199 | 38.62 | 0.3148 | 41.78 | ran |
+| ff | 1.62 | 0 | low | 0.3029 | 0.9524 | 53.42 | 0.3238 | 44.35 | ran |
+| ff | 1.62 | 70 | low | 0.8426 | 0.8593 | 60.85 | 0.3498 | 44.81 | ran |
+| ff | 1.98 | 0 | low | 0.2877 | 0.9141 | 53.01 | 0.326 | 44.22 | ran |
+| ff | 1.98 | 70 | low | 0.8067 | 0.8418 | 60.59 | 0.3521 | 44.72 | ran |
+| ss | 1.62 | 0 | high | 0.7241 | 1.756 | 68.48 | 0.2994 | 47.19 | ran |
+| ss | 1.62 | 70 | high | 0.6817 | 1.213 | 64.46 | 0.3302 | 45.81 | ran |
+| ss | 1.98 | 0 | high | 0.7118 | 1.706 | 68.53 | 0.3014 | 47.13 | ran |
+| ss | 1.98 | 70 | high | 0.6594 | 1.185 | 64.75 | 0.3324 | 45.79 | ran |
+| tt | 1.62 | 0 | typical | 0.5729 | 1.389 | 64.55 | 0.311 | 46.34 | ran |
+| tt | 1.62 | 70 | typical | 0.7981 | 1.054 | 66.2 | 0.3403 | 45.78 | ran |
+| tt | 1.98 | 0 | typical | 0.5521 | 1.339 | 64.19 | 0.3131 | 46.24 | ran |
+| tt | 1.98 | 70 | typical | 0.778 | 1.028 | 66.15 | 0.3425 | 45.72 | ran |
 
 ## twotone_r1, sweep run
 
 | Process | Supply (V) | Temp (C) | Passives | f0 ratio | f1 (Hz) | f2 (Hz) | IMD3 (%) | IMD2 (%) | noise (pA rms) | SNR (dB) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 9.498 | 105 | 115 | 0.006668 | 0.5144 | 3.257 | 21.33 | ran |
-| ff | 1.62 | 70 | low | 9.72 | 105 | 115 | 0.002116 | 0.2619 | 3.962 | 18.36 | ran |
+| ff | 1.62 | 0 | low | 9.536 | 105 | 115 | 0.6452 | 1.896 | 3.809 | 43.15 | ran |
+| ff | 1.62 | 70 | low | 10.72 | 120 | 130 | 0.5417 | 1.066 | 4.443 | 43.34 | ran |
 | ff | 1.98 | 0 | low | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
-| ff | 1.98 | 70 | low | 9.717 | 105 | 115 | 0.002357 | 0.2614 | 3.981 | 18.27 | ran |
-| ss | 1.62 | 0 | high | 9.699 | 105 | 115 | 0.005063 | 0.4324 | 3.175 | 21.38 | ran |
-| ss | 1.62 | 70 | high | 9.844 | 110 | 120 | 0.002718 | 0.2377 | 3.843 | 20.13 | ran |
+| ff | 1.98 | 70 | low | 10.71 | 120 | 130 | 0.5315 | 1.054 | 4.465 | 43.26 | ran |
+| ss | 1.62 | 0 | high | 9.708 | 105 | 115 | 1.039 | 2.285 | 3.674 | 45.48 | ran |
+| ss | 1.62 | 70 | high | 10.46 | 115 | 125 | 0.6123 | 1.495 | 4.254 | 43.9 | ran |
 | ss | 1.98 | 0 | high | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
-| ss | 1.98 | 70 | high | 9.841 | 110 | 120 | 0.002718 | 0.2381 | 3.862 | 20.11 | ran |
-| tt | 1.62 | 0 | typical | 9.598 | 105 | 115 | 0.006161 | 0.495 | 3.214 | 21.95 | ran |
-| tt | 1.62 | 70 | typical | 9.78 | 110 | 120 | 0.003182 | 0.259 | 3.9 | 20.22 | ran |
+| ss | 1.98 | 70 | high | 10.45 | 115 | 125 | 0.6116 | 1.488 | 4.275 | 43.89 | ran |
+| tt | 1.62 | 0 | typical | 9.621 | 105 | 115 | 0.9447 | 2.025 | 3.74 | 44.79 | ran |
+| tt | 1.62 | 70 | typical | 10.53 | 115 | 125 | 0.6274 | 1.296 | 4.343 | 43.98 | ran |
 | tt | 1.98 | 0 | typical | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
-| tt | 1.98 | 70 | typical | 9.777 | 110 | 120 | 0.003177 | 0.2587 | 3.918 | 20.17 | ran |
+| tt | 1.98 | 70 | typical | 10.53 | 115 | 125 | 0.6205 | 1.283 | 4.365 | 43.92 | ran |
 
 ## Rows as signoff judged them, sweep run
 
@@ -72,71 +72,73 @@ A run that stopped shows its first error in the Run column and the figures it pr
 | f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 |  |  |  |  |  | not measured |
 | band-pass Q | at least 1.6, at most 2.4 |  |  |  |  |  | not measured |
 | band-pass gain at f0 | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| IMD3 at full scale, tones at 11 and 12 Hz | at most 1 | 0.52654 | % | ff_hot temp=0.0 vdd=1.62 | 0.16805 | 0.52654 | met on the schematic |
-| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) | at least 50 | 40.075 | dB | ff_hot temp=70.0 vdd=1.98 | 40.075 | 43.68 | missed on the schematic |
-| dynamic range at typical | at least 56 | 40.075 | dB | ff_hot temp=70.0 vdd=1.98 | 40.075 | 43.68 | missed on the schematic (stretch) |
+| IMD3 at full scale, tones at 11 and 12 Hz | at most 1 | 0.84264 | % | ff_hot temp=70.0 vdd=1.62 | 0.28768 | 0.84264 | met on the schematic |
+| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) | at least 50 | 44.223 | dB | ff_hot temp=0.0 vdd=1.98 | 44.223 | 47.187 | missed on the schematic |
+| dynamic range at typical | at least 56 | 44.223 | dB | ff_hot temp=0.0 vdd=1.98 | 44.223 | 47.187 | missed on the schematic (stretch) |
 | band-pass integrator's offset from vq at the operating point | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
 | low-pass integrator's offset from vq at the operating point | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
 | Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 |  |  |  |  |  | not measured (stretch) |
 | Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 |  |  |  |  |  | not measured (stretch) |
 | Q at RANGE=1 | at least 1.6, at most 2.4 |  |  |  |  |  | not measured (stretch) |
 | band-pass gain at f0, RANGE=1 | at least -1, at most 1 |  | dB |  |  |  | not measured (stretch) |
-| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet | no limit | 3.0522 | % | tt temp=0.0 vdd=1.62 | 1.0822 | 3.1533 | measured on the schematic (stretch) |
+| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet | no limit | 1.3888 | % | tt temp=0.0 vdd=1.62 | 0.84179 | 1.7557 | measured on the schematic (stretch) |
+| IMD3 at RANGE=1, tones and level scaled with f0 and I0 | at most 1 |  | % |  |  |  | not measured (stretch) |
+| SNR at RANGE=1 over the scaled band (noise estimated by .noise) | at least 50 |  | dB |  |  |  | not measured (stretch) |
 
 ## ac, mismatch run
 
 | Sample | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nominal | tt | 1.8 | 27 | typical | 11.92 | 1.991 | 0.05575 | 9.518 | 1.958 | 0.1941 | 0.06983 | -1.349 | ran |
-| 1 | tt | 1.8 | 27 | typical | 11.57 | 2.022 | 0.0601 | 9.687 | 2.001 | 0.2127 | 0.7826 | -2.112 | ran |
-| 2 | tt | 1.8 | 27 | typical | 11.81 | 1.85 | 0.1971 | 9.499 | 1.833 | 0.3246 | 0.3196 | -2.456 | ran |
-| 3 | tt | 1.8 | 27 | typical | 11.35 | 1.972 | 0.07023 | 9.531 | 1.959 | 0.208 | -2.275 | -1.534 | ran |
-| 4 | tt | 1.8 | 27 | typical | 11.61 | 2.018 | 0.2065 | 9.499 | 2.006 | 0.3404 | -0.1437 | 0.5731 | ran |
-| 5 | tt | 1.8 | 27 | typical | 13.06 | 1.969 | 0.3332 | 9.261 | 1.937 | 0.4225 | -0.8143 | -0.6278 | ran |
-| 6 | tt | 1.8 | 27 | typical | 11.24 | 2.092 | 0.1115 | 9.566 | 2.023 | 0.2276 | -1.819 | -1.734 | ran |
-| 7 | tt | 1.8 | 27 | typical | 11.78 | 1.928 | -0.198 | 9.64 | 1.894 | -0.03634 | 0.9324 | -1.263 | ran |
-| 8 | tt | 1.8 | 27 | typical | 11.78 | 1.982 | -0.08322 | 9.372 | 1.942 | 0.07121 | -1.081 | -0.852 | ran |
-| 9 | tt | 1.8 | 27 | typical | 11.6 | 2.039 | 0.04278 | 9.632 | 1.991 | 0.2003 | -0.2267 | -0.2547 | ran |
-| 10 | tt | 1.8 | 27 | typical | 10.68 | 1.847 | -0.04598 | 9.78 | 1.857 | 0.1368 | -0.7359 | -1.549 | ran |
-| 11 | tt | 1.8 | 27 | typical | 12.07 | 2.092 | -0.003089 | 9.577 | 2.017 | 0.1338 | 0.3154 | -3.081 | ran |
-| 12 | tt | 1.8 | 27 | typical | 11.39 | 2.024 | 0.08539 | 9.591 | 1.98 | 0.2209 | 2.25 | -3.825 | ran |
-| 13 | tt | 1.8 | 27 | typical | 12.18 | 2.024 | 0.2627 | 9.284 | 1.954 | 0.3041 | 1.226 | -3.079 | ran |
-| 14 | tt | 1.8 | 27 | typical | 11.87 | 1.934 | -0.1253 | 9.372 | 1.932 | 0.04738 | -2.647 | 1.262 | ran |
-| 15 | tt | 1.8 | 27 | typical | 13.28 | 1.956 | -0.08741 | 9.409 | 1.927 | 0.06 | 3.543 | -1.607 | ran |
-| 16 | tt | 1.8 | 27 | typical | 11.57 | 2.041 | 0.1286 | 9.59 | 2.013 | 0.2611 | -2.379 | 1.528 | ran |
-| 17 | tt | 1.8 | 27 | typical | 11.82 | 2.002 | 0.1555 | 9.592 | 1.982 | 0.2883 | -0.2772 | -1.393 | ran |
-| 18 | tt | 1.8 | 27 | typical | 12.13 | 1.913 | 0.06021 | 9.458 | 1.911 | 0.2052 | 0.009466 | 0.4087 | ran |
-| 19 | tt | 1.8 | 27 | typical | 12.37 | 1.923 | 0.04747 | 9.464 | 1.899 | 0.1458 | 0.3226 | -3.301 | ran |
-| 20 | tt | 1.8 | 27 | typical | 12.41 | 2.077 | 0.02413 | 9.38 | 2.033 | 0.1444 | -1.206 | -0.1882 | ran |
+| nominal | tt | 1.8 | 27 | typical | 12.7 | 1.96 | -0.0889 | 9.778 | 1.948 | 0.01342 | 0.004899 | 0.196 | ran |
+| 1 | tt | 1.8 | 27 | typical | 12.52 | 2.059 | -0.09713 | 9.968 | 2.053 | -0.006498 | 1.22 | 1.435 | ran |
+| 2 | tt | 1.8 | 27 | typical | 12.53 | 1.869 | -0.1452 | 9.792 | 1.872 | -0.04467 | -0.1083 | 0.8316 | ran |
+| 3 | tt | 1.8 | 27 | typical | 11.19 | 1.719 | -0.1563 | 9.894 | 1.72 | -0.05128 | -0.552 | 0.5235 | ran |
+| 4 | tt | 1.8 | 27 | typical | 13.18 | 1.988 | -0.2785 | 9.542 | 1.974 | -0.1666 | 0.411 | -2.994 | ran |
+| 5 | tt | 1.8 | 27 | typical | 13.26 | 1.955 | -0.4245 | 9.661 | 1.944 | -0.2897 | 0.6062 | 2.271 | ran |
+| 6 | tt | 1.8 | 27 | typical | 12.45 | 2.003 | 0.3302 | 9.769 | 1.983 | 0.4184 | 0.4084 | -2.155 | ran |
+| 7 | tt | 1.8 | 27 | typical | 12.16 | 1.959 | -0.2763 | 9.889 | 1.941 | -0.1385 | -4.723 | 3.615 | ran |
+| 8 | tt | 1.8 | 27 | typical | 12.05 | 1.917 | -0.7246 | 9.713 | 1.906 | -0.5652 | -1.219 | 0.6837 | ran |
+| 9 | tt | 1.8 | 27 | typical | 11.96 | 1.92 | -0.2077 | 9.854 | 1.912 | -0.1251 | -0.4663 | -1.587 | ran |
+| 10 | tt | 1.8 | 27 | typical | 11.43 | 1.808 | 0.2954 | 9.92 | 1.817 | 0.3539 | -0.1815 | -0.2013 | ran |
+| 11 | tt | 1.8 | 27 | typical | 13.09 | 2.272 | 0.002987 | 9.95 | 2.242 | 0.1322 | 0.6647 | 0.1937 | ran |
+| 12 | tt | 1.8 | 27 | typical | 12.57 | 1.942 | -0.2119 | 9.801 | 1.928 | -0.1453 | 1.623 | 0.7915 | ran |
+| 13 | tt | 1.8 | 27 | typical | 12.87 | 1.946 | -0.2073 | 9.608 | 1.918 | -0.1143 | -0.2416 | 6.768 | ran |
+| 14 | tt | 1.8 | 27 | typical | 12.73 | 2.022 | 0.02342 | 9.596 | 2.014 | 0.0838 | -4.44 | -2.975 | ran |
+| 15 | tt | 1.8 | 27 | typical | 15.1 | 1.972 | -0.2759 | 9.587 | 1.977 | -0.1794 | 1.205 | 2.366 | ran |
+| 16 | tt | 1.8 | 27 | typical | 11.62 | 2.143 | -0.1215 | 9.843 | 2.108 | -0.007747 | -2.189 | -1.211 | ran |
+| 17 | tt | 1.8 | 27 | typical | 13.11 | 2.019 | -0.118 | 9.785 | 2.018 | -0.005055 | -2.601 | 5.083 | ran |
+| 18 | tt | 1.8 | 27 | typical | 12.32 | 1.79 | -0.1694 | 9.787 | 1.801 | -0.09613 | 1.969 | 0.3593 | ran |
+| 19 | tt | 1.8 | 27 | typical | 13.13 | 2.098 | -0.08076 | 9.822 | 2.077 | 0.0197 | 2.589 | 0.4809 | ran |
+| 20 | tt | 1.8 | 27 | typical | 13.38 | 2.01 | -0.1997 | 9.697 | 2.003 | -0.1076 | 1.077 | -0.1919 | ran |
 
 Spread over the ac mismatch samples:
 
 | Figure | Samples | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|---|
-| f0_hz | 20 | 10.68 | 13.28 | 11.88 | 0.597 |
-| q | 20 | 1.847 | 2.092 | 1.985 | 0.0714 |
-| gain_db | 20 | -0.198 | 0.3332 | 0.06213 | 0.132 |
-| f0_ratio | 20 | 9.261 | 9.78 | 9.509 | 0.135 |
-| q_r1 | 20 | 1.833 | 2.033 | 1.954 | 0.0564 |
-| gain_r1_db | 20 | -0.03634 | 0.4225 | 0.1959 | 0.112 |
-| offset_bp_mv | 20 | -2.647 | 3.543 | -0.1952 | 1.54 |
-| offset_lp_mv | 20 | -3.825 | 1.528 | -1.254 | 1.51 |
+| f0_hz | 20 | 11.19 | 15.1 | 12.63 | 0.853 |
+| q | 20 | 1.719 | 2.272 | 1.97 | 0.124 |
+| gain_db | 20 | -0.7246 | 0.3302 | -0.1521 | 0.225 |
+| f0_ratio | 20 | 9.542 | 9.968 | 9.774 | 0.126 |
+| q_r1 | 20 | 1.72 | 2.242 | 1.96 | 0.115 |
+| gain_r1_db | 20 | -0.5652 | 0.4184 | -0.05176 | 0.209 |
+| offset_bp_mv | 20 | -4.723 | 2.589 | -0.2475 | 1.96 |
+| offset_lp_mv | 20 | -2.994 | 6.768 | 0.7044 | 2.48 |
 
 ## Rows as signoff judged them, mismatch run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 11.916 | Hz | tt | 11.916 | 11.916 | met on the schematic |
-| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.5181 |  | tt | 9.5181 | 9.5181 | met on the schematic |
-| band-pass Q | at least 1.6, at most 2.4 | 1.9911 |  | tt | 1.9911 | 1.9911 | met on the schematic |
-| band-pass gain at f0 | at least -1, at most 1 | 0.055752 | dB | tt | 0.055752 | 0.055752 | met on the schematic |
-| band-pass f0 over mismatch | at least 9.1, at most 16.9 | 10.685 | Hz | tt sample 10 | 10.685 | 13.276 | met on the schematic |
-| RANGE ratio over mismatch | at least 9, at most 11 | 9.2613 |  | tt sample 5 | 9.2613 | 9.7803 | met on the schematic |
-| Q over mismatch | at least 1.6, at most 2.4 | 1.8466 |  | tt sample 10 | 1.8466 | 2.0924 | met on the schematic |
-| band-pass gain at f0 over mismatch | at least -1, at most 1 | 0.33316 | dB | tt sample 5 | -0.198 | 0.33316 | met on the schematic |
-| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.069828 | mV | tt | 0.069828 | 0.069828 | met on the schematic (stretch) |
-| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -1.3488 | mV | tt | -1.3488 | -1.3488 | met on the schematic (stretch) |
-| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.0497 |  | tt | 3.0497 | 3.0497 | met on the schematic (stretch) |
-| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1861 |  | tt | 1.1861 | 1.1861 | met on the schematic (stretch) |
-| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9581 |  | tt | 1.9581 | 1.9581 | met on the schematic (stretch) |
-| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.1941 | dB | tt | 0.1941 | 0.1941 | met on the schematic (stretch) |
+| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 12.703 | Hz | tt | 12.703 | 12.703 | met on the schematic |
+| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.7782 |  | tt | 9.7782 | 9.7782 | met on the schematic |
+| band-pass Q | at least 1.6, at most 2.4 | 1.9597 |  | tt | 1.9597 | 1.9597 | met on the schematic |
+| band-pass gain at f0 | at least -1, at most 1 | -0.088901 | dB | tt | -0.088901 | -0.088901 | met on the schematic |
+| band-pass f0 over mismatch | at least 9.1, at most 16.9 | 15.105 | Hz | tt sample 15 | 11.191 | 15.105 | met on the schematic |
+| RANGE ratio over mismatch | at least 9, at most 11 | 9.5418 |  | tt sample 4 | 9.5418 | 9.9681 | met on the schematic |
+| Q over mismatch | at least 1.6, at most 2.4 | 1.7186 |  | tt sample 3 | 1.7186 | 2.2721 | met on the schematic |
+| band-pass gain at f0 over mismatch | at least -1, at most 1 | -0.72458 | dB | tt sample 8 | -0.72458 | 0.33022 | met on the schematic |
+| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.0048992 | mV | tt | 0.0048992 | 0.0048992 | met on the schematic (stretch) |
+| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.19596 | mV | tt | 0.19596 | 0.19596 | met on the schematic (stretch) |
+| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 2.9887 |  | tt | 2.9887 | 2.9887 | met on the schematic (stretch) |
+| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1665 |  | tt | 1.1665 | 1.1665 | met on the schematic (stretch) |
+| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9478 |  | tt | 1.9478 | 1.9478 | met on the schematic (stretch) |
+| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.013423 | dB | tt | 0.013423 | 0.013423 | met on the schematic (stretch) |

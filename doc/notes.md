@@ -210,3 +210,20 @@ The integrator is drawn by layout/rutin_integrator.py and signed off by `signoff
 | block bench at 6.5 Hz on the schematic too | the compressor at its input converts at 4 I0 since it has two units a half | the bench's source is two units of current |
 
 The denominator mirrors' upper devices (32/1) are still drawn as four 8 um fingers. They match each other, so the unity-gain frequency agrees with the schematic within 0.4%, but they sit in the other model bin. Two integrators take 0.30 mm², over the architecture's 0.2 mm² area budget, which is a plan figure and not a row. About two thirds of the width beside the device rows under the capacitor array is empty.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench once, outside CI, at the crossings that the ranges allow, on the present design with the extracted integrator. The full table is doc/crossings.md. Every row and goal held, so no block needed a mend:
+
+| Crossing | f0 | Q | Gain | f0 ratio | Q, RANGE=1 | vdd - vbp, RANGE=1 | Worst step overshoot | Integrator unity gain |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 0 C, passives high | 11.40 Hz | 1.97 | -0.10 dB | 9.71 | 1.94 | 0.38 V | 10.7% | 11.55 Hz |
+| ff, 1.62 V, 70 C, passives low | 12.90 Hz | 1.94 | -0.44 dB | 10.72 | 1.95 | 0.64 V | 9.6% | 13.42 Hz |
+| ss, 1.62 V, 0 C, passives low | 14.34 Hz | 2.00 | +0.05 dB | 9.71 | 1.97 | 0.38 V | 10.3% | 14.53 Hz |
+| ff, 1.98 V, 70 C, passives high | 10.30 Hz | 1.90 | -0.57 dB | 10.71 | 1.92 | 1.00 V | 9.9% | 10.72 Hz |
+
+The loopstep and integrator benches hold RANGE at 0. Before the unit change the bias bench's transient stopped at 20 us at ff, 1.62 V, 70 C (timestep too small on the k0 source), and it runs there now.
+
+## Leakage at the 5 Hz setting
+
+At 70 C with iref set for 5 Hz (I0 near 58 pA at 27 C) the ac5 bench finds f0 at 3.7 to 3.9 Hz and the BP gain at -0.9 to -2.1 dB, with Q at 1.81 to 1.95 (sign-off run). The Q row holds, but f0 and gain move more than at 13 Hz. Junction leakage of the 32 um units, with four times the drain perimeter of the 8 um ones, is the likely cause; it has not been separated in a run.
