@@ -4,6 +4,9 @@ VENV := build/venv
 # posts and tests run in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
+# the drawn integrator, which every row simulates extracted
+PYTHON_EXE ?= $(CURDIR)/$(VENV)/bin/python
+GDS := build/layout/rutin_integrator.gds
 
 .PHONY: nodesets typ corners crossings core model datasheet test signoff clean
 
@@ -13,7 +16,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # both benches run even when the first misses a row
-typ: $(VENV)/ready
+typ: $(VENV)/ready $(GDS)
 	$(SIM) ac --corner $(CORNER) --samples 0; ac=$$?; \
 	$(SIM) twotone --corner $(CORNER) --samples 0; twotone=$$?; \
 	exit $$((ac | twotone))
@@ -21,7 +24,7 @@ typ: $(VENV)/ready
 test: $(VENV)/ready
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready $(GDS)
 	signoff run -j $$(nproc) $(CONFIG)
 
 # every combination of process, supply and temperature, the passives following the
@@ -31,7 +34,7 @@ CORNER_SWEEP := $(SIM) ac twotone twotone_r1 --corner tt,ss_cold,ff_hot --at vdd
 CORNER_MISMATCH := $(SIM) ac --corner tt --samples 20 -j 2 --out $(CORNERS)/mismatch
 
 # the record is written even when a run misses a row or stops
-corners: $(VENV)/ready
+corners: $(VENV)/ready $(GDS)
 	mkdir -p $(CORNERS)
 	start=$$(date +%s); \
 	$(CORNER_SWEEP); sweep=$$?; \
@@ -74,7 +77,7 @@ cap = "high"
 endef
 export CROSSING_CONFIG
 
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready $(GDS)
 	mkdir -p $(CROSSINGS)
 	printf 'include = "%s"\n\n%s\n' $(CONFIG) "$$CROSSING_CONFIG" > $(CROSSINGS)/rutin.toml
 	printf 'include = "%s"\n\n%s\n' signoff/integrator.toml "$$CROSSING_CONFIG" > $(CROSSINGS)/integrator.toml
@@ -92,9 +95,6 @@ model datasheet:
 	@exit 1
 
 # the integrator core: drawn, extracted and matched, and its picture
-PYTHON_EXE ?= $(CURDIR)/$(VENV)/bin/python
-GDS := build/layout/rutin_integrator.gds
-
 $(GDS): layout/rutin_integrator.py $(VENV)/ready
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/rutin_integrator.py $@

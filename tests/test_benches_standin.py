@@ -22,6 +22,9 @@ def on_standin(deck, filter_text=None):
     text, found = re.subn(r"(?m)^\.include \.\./circuit/rutin_filter\.spice$", f".include {standin}", text)
     assert found == 1, f"{deck} does not include the filter as expected"
     text = re.sub(r"(?m)^\.include fullscale\.inc$", f".include {ROOT / 'bench' / 'fullscale.inc'}", text)
+    # the nodeset table names the transistors' nodes, so the stand-in brings its own
+    text = re.sub(r"(?m)^\.include nodeset\.inc$", f".include {CASES / 'standin_nodeset.inc'}", text)
+    text = re.sub(r"(?m)^\.include discharged\.inc$", f".include {CASES / 'standin_discharged.inc'}", text)
     return text
 
 
@@ -96,13 +99,13 @@ def test_twotone(tmp_path):
 
 
 def test_twotone_r1(tmp_path):
-    # the stand-in's I0 is ten times larger at range high, so its cubic term is a hundred times smaller
+    # the stand-in's I0 is ten times larger at range high and so is the deck's level, so IMD3 is as at range low
     scale = full_scale() / 150e-12
     found = run_bench("twotone_r1", tmp_path)
     assert found["f0_ratio"] == pytest.approx(10, rel=1e-4)
     assert (found["tone_low_hz"], found["tone_high_hz"]) == (110, 120)
-    assert found["imd3_r1_pct"] == pytest.approx(0.0033 * scale**2, rel=0.3)
-    assert found["sig_r1_pa"] == pytest.approx(131 * scale, rel=0.05)
+    assert found["imd3_r1_pct"] == pytest.approx(0.33 * scale**2, rel=0.3)
+    assert found["sig_r1_pa"] == pytest.approx(1310 * scale, rel=0.05)
     assert found["snr_r1_db"] > 40
 
 
