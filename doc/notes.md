@@ -51,7 +51,7 @@ None of them brings IMD3 under 1% at a level where the SNR reaches 50 dB. A larg
 
 ## Halving run
 
-twotone and step were run at tt with reltol halved to 5e-6 and the maximum time step halved to 0.25 ms (schematic, run once outside CI). IMD3 moved from 0.4366% to 0.4366%, SNR from 42.138 dB to 42.134 dB and the step's settling time from 202.89 ms to 202.52 ms, each far below a tenth of its margin.
+twotone and step were run at tt with reltol halved to 5e-6 and the maximum time step halved to 0.25 ms (schematic, run once outside CI). IMD3 moved from 0.4366% to 0.4366%, SNR from 42.138 dB to 42.134 dB and the step's settling time from 202.89 ms to 202.52 ms, each far below a tenth of its margin. On the present design, with the extracted integrator and at the 70 pA full scale, the same halving (scratch copies of the sign-off run's decks at tt) moved IMD3 from 0.4819% to 0.4826%, SNR from 45.825 dB to 45.822 dB and the step's settling time from 177.81 ms to 177.73 ms.
 
 ## In-loop node capacitances
 
