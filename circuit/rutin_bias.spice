@@ -26,7 +26,7 @@ xcm pm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xpq vcn pm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=27.84 as=27.84 pd=97.16 ps=97.16
 * unit diode, vcn one vgs above vq for the cells' cascodes
 xqc vcn vcn vq vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-* w/l of 0.08 at 4*I0 puts vbn = UT*ln(50) + narrow-width shift, 0.11 to 0.15 V
+* w/l of 0.08 at 4*I0 sets vq; the 32/1 replicas then put vbn at 0.17 to 0.21 V
 xq vq vq vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.93 as=0.93 pd=4.36 ps=4.36
 * 5 pF, holds vq against line kicks
 xcq vq vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -75,7 +75,7 @@ xfkn vkn dk vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.35 as=0.35 pd=2.36 p
 xckn dk vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * vbp follower, folded so that gp can sit anywhere up to vdd - 0.2 V
-* w/l 20 sources 600*I0 at range=1 with 0.22 V left to vdd at ss, 1.62 V
+* w/l 20 sources 600*I0 at range=1 with 0.38 V left to vdd at ss, 1.62 V
 xfbp vbp gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=23.2 as=23.2 pd=81.16 ps=81.16
 * unit replica in its own well
 xrbp dp vq vbp vbp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16

@@ -4,7 +4,7 @@ xnum vin x vbn vbp vss rutin_sn
 xden vout d vbn vbp vcn vss rutin_cp
 xmd vdd vss x d vout vq vbn vbp rutin_muldiv
 
-* integration capacitor, ten units, 7% above 13 Hz at tt to centre the corners on the tones
+* integration capacitor, ten units, 7% more than 13 Hz at tt needs, to centre the corners on the tones
 xc0 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
 xc1 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
 xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4

@@ -37,7 +37,7 @@ A two-tone sweep (tones at 11 and 12 Hz, twotone bench, schematic, run once outs
 | 80 pA | 1.44% | 1.80% | 0.30 pA | 48.2 dB |
 | 150 pA | 3.28% | not run | 0.30 pA | 53.7 dB |
 
-IMD3 reaches 1% at about 55 pA at ss_cold. Full scale is declared 3 dB below that, at 40 pA rms for the two tones together (bench/fullscale.inc). The SNR row (50 dB) is not met at that level and stays on the pending list.
+IMD3 reaches 1% at about 55 pA at ss_cold. Full scale was then declared 3 dB below that, at 40 pA rms for the two tones together. The present design and its 70 pA full scale are in the sections on the sign-dependent gain and the two-tone sweep below.
 
 The integrator is the main source of the distortion. A static check of one integrator at tt (vin and vout forced around vq) showed that the ratio S'(vout)/C(vout), which must be constant for a linear sinh-domain integrator, falls from 28.1 /V at vout - vq = +60 mV to 22.4 /V at -60 mV. The kit's subthreshold slope differs between the nfet (UT = 36 mV at 150 pA) and the pfet (40 mV, 45 mV at 1 nA), so the cosh cell's two halves do not weigh as the sinh cell's derivative does. Attempts on IMD3 at 150 pA, all at tt:
 
