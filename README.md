@@ -1,6 +1,6 @@
 # RUTIN
 
-RUTIN is a class-AB sinh-domain universal biquad for the EEG channel of a wearable monitor chip, on SKY130. One companding filter delivers low-pass, high-pass, band-pass, notch and all-pass current outputs. The input current is compressed by a SINH^-1 operator into a gate voltage, two lossless sinh-domain integrators close a two-integrator loop, and eight SINH expanders turn the compressed states back into output currents. The bias current I0 sets the pole frequency (f0 = I0/(pi*C*UT)) and the current ratio K sets Q = 1/K. At I0 = 150 pA the band-pass sits at 13 Hz.
+RUTIN is a class-AB sinh-domain universal biquad for the EEG channel of a wearable monitor chip, on SKY130. One companding filter delivers low-pass, high-pass, band-pass, notch and all-pass current outputs. The input current is compressed by a SINH^-1 operator into a gate voltage, two lossless sinh-domain integrators close a two-integrator loop, and eight SINH expanders turn the compressed states back into output currents. The bias current I0 sets the pole frequency (f0 = I0/(pi*C*UT)) and the current ratio K sets Q = 1/K. At I0 = 150 pA the band-pass sits near 12.7 Hz at tt, centred on the 9.1 to 16.9 Hz window of the corners.
 
 ```
           iin                                  +---------- K*S(cbp) <--+
@@ -21,7 +21,7 @@ Every translinear half is one unit transistor of 32/1 um with its gate on a comp
 | rutin_bias | circuit/rutin_bias.spice | I0 and K*I0 from iref, the lines vq, vbn, vbp, vkn, vkp and vcn, the power-up signal pre |
 | rutin_compressor | circuit/rutin_compressor.spice | complementary diode pair of two units a half, v(iin) = vq + UT*asinh(iin/4I0), with an input pole near 1.1 kHz |
 | rutin_summer | circuit/rutin_summer.spice | S(chp) = S(iin) - K*S(cbp) - S(clp) |
-| rutin_integrator | circuit/rutin_integrator.spice, layout/rutin_integrator.py | i_C = 2*I0*sinh/cosh into 100 pF, with its precharge; drawn and signed off extracted |
+| rutin_integrator | circuit/rutin_integrator.spice, layout/rutin_integrator.py | i_C = 2*I0*sinh/cosh into 100 pF, with its precharge, drawn and signed off extracted |
 | rutin_sn, rutin_sp, rutin_cp | circuit/ | -S, +S and C (cosh) cells |
 | rutin_muldiv | circuit/rutin_muldiv.spice | 2*I0*i1/i2 for a bipolar i1, with the geometric splitter |
 | rutin_expander, rutin_expander_neg | circuit/ | +S and -S into an output pin, cascoded |
