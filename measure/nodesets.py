@@ -65,13 +65,11 @@ def fitted(points, node):
 
 def switched(points, node):
     """A K-code node as an expression of its bit's level."""
-    kind, index = node[-3:-1], int(node[-1]) if node[-1].isdigit() else None
-    if node.endswith("b"):
-        bit = int(node[-2])
-        return f"vdd*(1-k{bit}_level)"
-    bit = BIT_OF_UNIT[index] if kind[-2:] in ("kx", "qx") else BIT_OF_BRANCH[index]
-    reference = {"kx": "kx2", "qx": "qx2", "ky": "ky2", "kz": "kz2"}[kind[-2:]]
-    on = fitted(points, f"xdut.xbias.{reference}")
+    kind, number = re.match(r".*\.(k[0-2]b|kx|qx|ky|kz)(\d?)$", node).groups()
+    if kind.endswith("b"):
+        return f"vdd*(1-k{kind[1]}_level)"
+    bit = (BIT_OF_UNIT if kind in ("kx", "qx") else BIT_OF_BRANCH)[int(number)]
+    on = fitted(points, f"xdut.xbias.{kind}2")
     return f"vdd+({on}-vdd)*k{bit}_level"
 
 
