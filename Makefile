@@ -32,16 +32,21 @@ signoff: $(VENV)/ready $(GDS)
 CORNERS := build/corners
 CORNER_SWEEP := $(SIM) ac twotone twotone_r1 --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=0,70 --samples 0 -j 2 --out $(CORNERS)/sweep
 CORNER_MISMATCH := $(SIM) ac --corner tt --samples 20 -j 2 --out $(CORNERS)/mismatch
+# the level sweep is a record, not a row, so it has a configuration of its own
+CORNER_LEVELS := signoff sim $(CORNERS)/levels.toml twotone_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(CORNERS)/levels
 
 # the record is written even when a run misses a row or stops
 corners: $(VENV)/ready $(GDS)
 	mkdir -p $(CORNERS)
+	printf 'include = "signoff/rutin.toml"\n\n[[bench]]\nname = "twotone_sweep"\ndeck = "bench/twotone_sweep.sp"\npost = "python3 -m measure.twotone_sweep"\nminutes = 30\n' > $(CORNERS)/levels.toml
 	start=$$(date +%s); \
 	$(CORNER_SWEEP); sweep=$$?; \
 	$(CORNER_MISMATCH); mismatch=$$?; \
-	python3 -m measure.corners corners --seconds $$(($$(date +%s) - start)) \
-		--run $(CORNERS)/sweep "$(CORNER_SWEEP)" --run $(CORNERS)/mismatch "$(CORNER_MISMATCH)" > doc/corners.md || exit 1; \
-	exit $$((sweep | mismatch))
+	$(CORNER_LEVELS); levels=$$?; \
+	python3 -m measure.corners corners --seconds $$(($$(date +%s) - start)) --levels-csv doc/corners_levels.csv \
+		--run $(CORNERS)/sweep "$(CORNER_SWEEP)" --run $(CORNERS)/mismatch "$(CORNER_MISMATCH)" \
+		--run $(CORNERS)/levels "$(CORNER_LEVELS)" > doc/corners.md || exit 1; \
+	exit $$((sweep | mismatch | levels))
 
 # the crossings beyond the locked corners need corners of their own, so a configuration
 # under build adds them to each configuration that holds a block bench
@@ -90,9 +95,31 @@ crossings: $(VENV)/ready $(GDS)
 		--run $(CROSSINGS)/filter "$(CROSSING_FILTER)" --run $(CROSSINGS)/integrator "$(CROSSING_INTEGRATOR)" > doc/crossings.md || exit 1; \
 	exit $$((filter | integrator))
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"
-	@exit 1
+# the model bench at the three corners, then the model's level sweep against the transistors'
+MODEL := build/model
+MODEL_RUN := $(SIM) model --corner ss_cold,tt,ff_hot --samples 0 -j 3 --out $(MODEL)/run
+model: $(VENV)/ready $(GDS)
+	mkdir -p $(MODEL)
+	start=$$(date +%s); \
+	$(MODEL_RUN) || exit 1; \
+	python3 -m measure.model_sweep --runs $(MODEL)/run/spec/model --command "$(MODEL_RUN)" \
+		--transistors doc/corners_levels.csv --work $(MODEL)/sweep --seconds $$(($$(date +%s) - start)) \
+		--record doc/model.md --levels doc/model_levels.csv --agreement doc/model_corners.csv
+
+# the sign-off runs that the datasheet quotes, and the curves it shows
+SHEET := build/datasheet
+build/signoff/%/spec/table.md: $(VENV)/ready $(GDS)
+	signoff run -j $$(nproc) signoff/$*.toml
+
+datasheet: $(VENV)/ready $(GDS) build/signoff/rutin/spec/table.md build/signoff/integrator/spec/table.md
+	mkdir -p $(SHEET)
+	printf 'include = "signoff/rutin.toml"\n\n[[bench]]\nname = "curve_ac"\ndeck = "bench/curve_ac.sp"\n\n[[bench]]\nname = "curve_tune"\ndeck = "bench/curve_tune.sp"\n\n[[bench]]\nname = "compliance"\ndeck = "bench/compliance.sp"\n' > $(SHEET)/curves.toml
+	signoff sim $(SHEET)/curves.toml curve_ac curve_tune startup compliance --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(SHEET)/curves
+	python3 -m measure.curves plot --runs $(SHEET)/curves --out doc
+	python3 -m measure.curves levels --transistors doc/corners_levels.csv --model doc/model_levels.csv --out doc/datasheet_levels.png
+	python3 -m measure.datasheet --filter-run build/signoff/rutin --integrator-run build/signoff/integrator \
+		--model-csv doc/model_corners.csv --levels-transistors doc/corners_levels.csv --levels-model doc/model_levels.csv \
+		--compliance $(SHEET)/curves/spec/compliance --out doc/datasheet.md
 
 # the integrator core: drawn, extracted and matched, and its picture
 $(GDS): layout/rutin_integrator.py $(VENV)/ready

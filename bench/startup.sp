@@ -33,12 +33,12 @@ rsrc iin rest 10G
 
 xdut vdd 0 iin iref range k2 k1 k0 ilp ihp ibp inotch iap rutin_filter
 
-* next stages
-vlp ilp 0 {vdd/2}
-vhp ihp 0 {vdd/2}
-vbp ibp 0 {vdd/2}
-vnotch inotch 0 {vdd/2}
-vap iap 0 {vdd/2}
+* next stages, powered with the filter from the same ramp
+vlp ilp 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+vhp ihp 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+vbp ibp 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+vnotch inotch 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+vap iap 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
 
 .control
 * a zero optran step turns the transient fallback off, so a failed operating point stops the run

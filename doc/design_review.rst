@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). The last two lines are the set-up on a fresh machine and the crossings. This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
+The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). Lines 21 and 22 are the set-up on a fresh machine and the crossings, and lines 23 to 28 the cases met in building the model and the datasheet. This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +40,9 @@ The review of the plan reported the ten faults below, each shown with a failing 
    * - 5
      - A model that keeps the nominal C misses the transistors' f0 by 10 to 12% at the capacitor corners.
      - medium
-     - The model is to take each integrator's unity-gain frequency and the summer's effective K from block benches at the same corner.
+     - The model takes each integrator's unity-gain frequency (read as node voltages), the summer's K, low-pass weight and node gain, and the units' law from block benches at the same corner.
      - row model_f0
-     - open, the model is not built yet
+     - closed: 1.02 to 2.08% at the three corners (make model run)
    * - 6
      - alter of the RANGE source is lost at reset, and .meas cards print f0_hz after every analysis.
      - medium
@@ -145,3 +145,40 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - make crossings runs each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors.
      - make crossings, its table in the design notes
      - closed: every row holds at the four crossings (crossing run)
+   * - 23
+     - With the integrator's unity-gain frequency read through an expander and the summer taken as exact, the model's f0 comes out 5.3% above the transistors' at ff_hot.
+     - medium
+     - The integrator bench reads its unity-gain frequency as node voltages, and the summer bench gives its node gain (0.92 to 0.97) as GSUM.
+     - row model_f0
+     - closed: 1.02 to 2.08% (make model run)
+   * - 24
+     - A slip in a block that the model reads, the summer's K pair drawn at twice its width, must move a model figure and be caught.
+     - medium
+     - A planted fault doubles the K pair's width. The model's Q, taken from the summer bench, falls below the goal on model_q.
+     - fault k_pair_double_width, goal on model_q
+     - closed: caught (sign-off run)
+   * - 25
+     - At ff_hot the integrator's gain 100 mV below vq falls faster than any law of two exponentials, so a cosh law fitted over all held states misses by 3% and stops the model bench.
+     - low
+     - The cosh law is fitted within 70 mV of vq, where the full-scale states stay.
+     - model bench at ff_hot
+     - closed: 0.70% rms at ff_hot (make model run)
+   * - 26
+     - The model's IMD3 is 5 to 18 times below the transistors' at every level, because the bias lines move by 0.6% of UT with the signal and the model holds them still.
+     - medium
+     - Recorded as a miss in the model record and the design notes; the lines' impedance and each node's share of their current are the model's next parameters.
+     - make model, its IMD3 table
+     - open
+   * - 27
+     - The start-up bench held the output pins at vdd/2 from t = 0 while the supply ramped from 0 V, so each expander drove 0.57 mA into the unpowered supply for a few microseconds.
+     - low
+     - The next stages ramp with the supply.
+     - row startup
+     - closed: 190 to 224 ms, unchanged (sign-off run)
+   * - 28
+     - A datasheet figure copied by hand can drift from the sign-off run.
+     - low
+     - make datasheet builds doc/datasheet.md from the sign-off run's table, the corner and model records and fresh curve runs, and fails on a missing record or curve.
+     - make datasheet
+     - closed: built from the final sign-off run
+

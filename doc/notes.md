@@ -227,3 +227,32 @@ The loopstep and integrator benches hold RANGE at 0. Before the unit change the 
 ## Leakage at the 5 Hz setting
 
 At 70 C with iref set for 5 Hz (I0 near 58 pA at 27 C) the ac5 bench finds f0 at 3.7 to 3.9 Hz and the BP gain at -0.9 to -2.1 dB, with Q at 1.81 to 1.95 (sign-off run). The Q row holds, but f0 and gain move more than at 13 Hz. Junction leakage of the 32 um units, with four times the drain perimeter of the 8 um ones, is the likely cause; it has not been separated in a run.
+
+## The model and where its parameters come from
+
+The SystemVerilog model (model/) writes the filter's state equations with the units' law, ln(i/I0) + (i - I0)/ILIM = x/UT for the n half and -x/UT for the p half. The compressor solves 2 S(vin) = iin, the summer solves S(vhp) = GSUM (2 S(vin) - K S(vbp) - KLP S(vlp)), each integrator steps CAP dv/dt = 2 I0 S(xn)/C(v) + ILEAK, and the expanders give GOUT times S of their node. The band-pass integrator reads the summer through a node of capacitance CNODE_BP, which carries the summer node's pole. The cosh cell has its own slopes and p over n weight (UTN_C, UTP_C, C_RATIO).
+
+The model bench takes every parameter from block benches at the corner (bench/model/, with the netlists that signoff gives): the compressor's sweep over 32 I0 each way gives UTN, UTP, ILIM and I0 (fit within 0.12 mV rms at tt) and the expander's GOUT; the bias block gives the RANGE mirror and the K line ratio; the integrator gives its unity-gain frequency read as node voltages (CAP), the current that holds its output at vq (ILEAK) and its gain at states held 35 to 100 mV off vq (the cosh cell's law); and the summer gives K, KLP, GSUM and its node's lag at 100 Hz (CNODE_BP). The parameters of each corner are tabled in the model record, doc/model.md, which `make model` writes.
+
+## Model f0 above the transistors' at ff_hot
+
+The first parameter set took the integrator's unity-gain frequency as the integrator's own bench reads it, through an expander, and the summer's weights as exact. From those block figures f0 would be 13.64 Hz at ff_hot against the transistors' 12.95 Hz, 5.3% (computed by hand from the block benches' figures, no model run). Two things were missing. The summer's node gain, from vin to vhp, is 0.92 to 0.97 and not 1, because the S+ cell's halves reach the node through mirrors, and the expander's own gain entered the current reading. The integrator bench now reads its unity-gain frequency as the ratio of node voltages, and the summer bench gives GSUM. The model bench then gave model_f0 within 0.79 to 1.87% (model bench, three corners). With the summer node's lag and the cosh cell's law added, it is 1.02 to 2.08% (make model run).
+
+## Model Q and RANGE ratio
+
+The model's Q is 1.87 to 1.91 against the transistors' 1.93 to 1.97 (make model run). Part of the gap is the in-loop node capacitance inside the integrators' cells, which the integrator bench does not see as a lag at its unity-gain frequency (under 0.02 degrees), so the model has only the summer node's pole. The RANGE ratio is 9.75 to 10.10 in the model against 9.71 to 10.71 in the transistors; at ff_hot the model follows the mirror's 10.21 and the compression limit, while the transistors' f0 at RANGE=0 is pulled down further by leakage at 70 C. Both are stretch rows, bounded by goals.
+
+## The integrator's gain at held states
+
+The integrator bench holds vout 35, 70 and 100 mV either side of vq and reads the unity-gain frequency through the expander. A cosh cell that follows the sinh cells' law would keep it flat, apart from the n and p slopes' difference. At tt it falls to 0.903 of its value at vq at 100 mV below and rises to 1.027 above; at ff_hot it falls to 0.794 below (model bench). Three parameters of the cosh cell fit it within 0.07% rms at tt, but at ff_hot the drop at 100 mV below vq is steeper than a pair of exponentials follows, and a fit over all six states missed by 3.05% rms, which stopped the model bench there. The law is now fitted within 70 mV of vq, where the full-scale states stay, and misses by 0.70% rms at ff_hot.
+
+## Model IMD3 below the transistors'
+
+The model's IMD3 is 0.04 to 0.10% at m = 0.47, where the transistors give 0.49 to 1.06%, and its IMD2 1.5 to 4.3 times below theirs (make model run against the make corners sweep). A scratch copy of the two-tone bench that also saved the compressed nodes and the bias lines (tt and ff_hot, m = 0.47 at 27 C) shows where the products come from. Read through the fitted unit law, the compressor node carries 0.07 to 0.10% IMD3, so the input is clean, while the summer node carries 0.58 to 0.67% and the band-pass state 0.40 to 0.63%, so the products arise inside the loop. The lines are not still: vbp moves 150 to 200 uV at the tones and 170 to 230 uV at f1 + f2, and vkn 190 to 240 uV at f1 + f2, against about 35 mV of UT. Every unit whose source sits on a line takes that movement into its current, about 0.6%, and the line's component at 2 f1 and f1 + f2 mixes with the tones onto 2 f1 - f2 and 2 f2 - f1. The model holds the lines still, so it has none of this.
+
+Two additions to the model were tried, each with its effect on IMD3 at m = 0.47 and tt. The summer node's pole (CNODE_BP, 0.88 pF) moved it from 0.059 to 0.063% (scratch model run), and ten times that node only to 0.26%. The cosh cell's own law, which follows the integrator's gain at held states, left it at 0.043% while IMD2 stayed near 0.35% (make model run). Neither is the mechanism. Modelling the lines needs each line's impedance from the bias bench and each node's share of each line's current, which the model does not have yet. For the design, the same reading says that stiffer lines, not the cells' laws, are the way to a higher full scale and so to the snr row.
+
+## Release run
+
+`signoff run signoff/rutin.toml --release` was run once, after the sign-off run that the datasheet quotes. Its last line reads "SIGNOFF FAIL rutin (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt". The lock, goals (25 of 25) and faults (2 of 2) checks passed, and the spec check passed 16 of its 17 items. The one that failed is snr, at 44.7 dB at ff_hot against 50 dB, because a release allows no pending row and the snr row is not marked out of reach in the lock. Every figure of that run equals the sign-off run's, so the datasheet stands as generated.
+
