@@ -106,9 +106,10 @@ model: $(VENV)/ready $(GDS)
 		--transistors doc/corners_levels.csv --work $(MODEL)/sweep --seconds $$(($$(date +%s) - start)) \
 		--record doc/model.md --levels doc/model_levels.csv --agreement doc/model_corners.csv
 
-# the sign-off runs that the datasheet quotes, and the curves it shows
+# the sign-off runs that the datasheet quotes, rerun after any change to what they simulate, and the curves it shows
 SHEET := build/datasheet
-build/signoff/%/spec/table.md: $(VENV)/ready $(GDS)
+SIGNED := $(wildcard circuit/*.spice bench/*.sp bench/*.inc bench/model/*.sp model/*.sv measure/*.py signoff/*.toml)
+build/signoff/%/spec/table.md: $(VENV)/ready $(GDS) $(SIGNED)
 	signoff run -j $$(nproc) signoff/$*.toml
 
 datasheet: $(VENV)/ready $(GDS) build/signoff/rutin/spec/table.md build/signoff/integrator/spec/table.md
