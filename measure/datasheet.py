@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import MeasureError
+from . import MeasureError, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -124,14 +124,8 @@ def compliance_runs(folder):
     """{corner: {pin_low_v, pin_high_v}} of a compliance run folder."""
     found = {}
     for run in sorted(Path(folder).glob("*/run.log")):
-        values = {}
-        for line in run.read_text(errors="replace").splitlines():
-            match = re.match(r"^\s*(pin_low_v|pin_high_v)\s*=\s*(\S+)\s*$", line)
-            if match:
-                values[match[1]] = float(match[2])
-        if set(values) != {"pin_low_v", "pin_high_v"}:
-            raise MeasureError(f"{run}: no pin range printed")
-        found[run.parent.name] = values
+        printed = spice.figures(run.read_text(errors="replace"), str(run))
+        found[run.parent.name] = spice.need(printed, ["pin_low_v", "pin_high_v"], f"{run}: no pin range")
     if not found:
         raise MeasureError(f"{folder}: no compliance runs")
     return found

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, icarus, model_params, records, tones, twotone
+from . import MeasureError, icarus, model_params, records, spice, tones, twotone
 from .model import CORNER_FILE, PARAMS_FILE, read_params
 
 SWEEP_STEP_S = 1e-5
@@ -23,17 +23,7 @@ def printed(folder):
     log = folder / "command.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no such file, the model bench did not run here")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            continue
-    missing = [name for name in AGREEMENT if name not in values]
-    if missing:
-        raise MeasureError(f"{log}: printed no {', '.join(missing)}")
-    return values
+    return spice.need(spice.figures(log.read_text(errors="replace"), str(log)), AGREEMENT, str(log))
 
 
 def transistor_points(path):

@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -27,3 +31,10 @@ def uneven_time(stop, seed=1, shortest=0.05e-3, longest=0.5e-3):
     steps = np.random.default_rng(seed).uniform(shortest, longest, int(2 * stop / shortest))
     time = np.concatenate(([0.0], np.cumsum(steps)))
     return np.append(time[time < stop], stop)
+
+
+def run_post(module, folder):
+    """A post script run as signoff runs it, in the project's root with the run folder in $SIGNOFF_DIR."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment, capture_output=True, text=True)
+

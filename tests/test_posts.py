@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, uneven_time, write_wrdata
+from conftest import ROOT, run_post, uneven_time, write_wrdata
 from measure import MeasureError, function, startup, step, twotone, twotone_r1
 
 F0, Q = 12.2, 2.1
@@ -208,11 +208,6 @@ def test_startup_with_a_hung_integrator_reports_the_record(run_folder):
     assert figures["settle_ms"] == pytest.approx(800, abs=0.01)
     assert figures["offsets_ok"] == 0
     assert figures["end_offset_bp_mv"] == pytest.approx(25, abs=0.01)
-
-
-def run_post(module, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def test_post_prints_each_figure_once(tmp_path):

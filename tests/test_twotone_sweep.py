@@ -1,11 +1,7 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from conftest import ROOT, uneven_time, write_wrdata
+from conftest import run_post, uneven_time, write_wrdata
 from measure import MeasureError, twotone_sweep
 
 LEVELS = {"010": 0.1, "020": 0.2, "030": 0.3, "047": 0.47, "060": 0.6, "080": 0.8, "100": 1.0, "120": 1.2}
@@ -38,18 +34,13 @@ def write_sweep_run(folder, levels=LEVELS):
         write_wrdata(folder / f"twotone_sweep_tran_{level}.txt", {"time": time, "bp": 1e-12 * bp})
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.twotone_sweep"], cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
 def printed(stdout):
     return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
 
 
 def test_sweep_prints_every_level(tmp_path):
     write_sweep_run(tmp_path)
-    done = run_post(tmp_path)
+    done = run_post("measure.twotone_sweep", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
     names = [f"{quantity}_m{level}_{unit}" for level in LEVELS for quantity, unit in [("imd3", "pct"), ("imd2", "pct"), ("sig", "pa"), ("snr", "db")]]
@@ -85,7 +76,7 @@ def test_sweep_fails_on_a_damaged_level(tmp_path, damage):
         # a transient that stopped at 1.5 s leaves no whole window
         stop = next(number for number, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > 1.5)
         record.write_text("\n".join(lines[:stop]) + "\n")
-    done = run_post(tmp_path)
+    done = run_post("measure.twotone_sweep", tmp_path)
     assert done.returncode != 0 and done.stdout == ""
     assert "measurement failed: 1 of 8 levels failed; m = 0.80: " in done.stderr
     assert "m = 0.47" not in done.stderr
@@ -102,6 +93,6 @@ def test_sweep_names_every_failed_level(run_folder):
 def test_sweep_fails_once_without_its_noise(tmp_path):
     write_sweep_run(tmp_path)
     (tmp_path / "twotone_sweep_noise.txt").unlink()
-    done = run_post(tmp_path)
+    done = run_post("measure.twotone_sweep", tmp_path)
     assert done.returncode != 0 and done.stdout == ""
     assert done.stderr.count("no such file") == 1 and "levels failed" not in done.stderr
