@@ -8,7 +8,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= $(CURDIR)/$(VENV)/bin/python
 GDS := build/layout/rutin_integrator.gds
 
-.PHONY: nodesets typ corners crossings core model datasheet test signoff clean
+.PHONY: typ corners crossings core model datasheet test signoff clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -133,10 +133,3 @@ core: $(GDS)
 
 clean:
 	rm -rf build spec
-
-# Newton's starting guesses for the filter benches, refitted after a circuit change
-nodesets: $(VENV)/ready $(GDS)
-	mkdir -p build/nodesets
-	printf 'include = "signoff/rutin.toml"\n\n[[bench]]\nname = "oppoint"\ndeck = "bench/oppoint.sp"\n' > build/nodesets/nodesets.toml
-	signoff sim build/nodesets/nodesets.toml oppoint --corner ss_cold,tt,ff_hot --samples 0 -j 3 --out build/nodesets/run
-	python3 -m measure.nodesets build/nodesets/run/spec/oppoint bench/nodeset.inc bench/discharged.inc

@@ -1,5 +1,6 @@
 rutin_bias bench: lines, replica accuracy, range ratio, power, precharge and load steps
 .include ../circuit/rutin_bias.spice
+.include ../circuit/rutin_oneshot.spice
 .param vdd=1.8
 .param rng=0
 
@@ -22,38 +23,39 @@ rvr vrr vr 1g
 cvr vr 0 1p
 cvq vq 0 1p
 vmid mid 0 {vdd/2}
-xln cn vq sln 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xln cn vq sln 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xlnc mid vcn cn 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 vln sln vbn 0
-xlnb cnb vr vbn 0 sky130_fd_pr__nfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
+xlnb cnb vr vbn 0 sky130_fd_pr__nfet_01v8 w=464 l=4 ad=269.12 as=269.12 pd=929.16 ps=929.16
 xlnbc mid vcn cnb 0 sky130_fd_pr__nfet_01v8 w=232 l=2 ad=134.56 as=134.56 pd=465.16 ps=465.16
-xlk ck vq slk 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlk ck vq slk 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xlkc mid vcn ck 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 vlk slk vkn 0
-xlkb ckb vr vkn 0 sky130_fd_pr__nfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
+xlkb ckb vr vkn 0 sky130_fd_pr__nfet_01v8 w=48 l=4 ad=27.84 as=27.84 pd=97.16 ps=97.16
 xlkbc mid vcn ckb 0 sky130_fd_pr__nfet_01v8 w=24 l=2 ad=13.92 as=13.92 pd=49.16 ps=49.16
 xlp bp vq slp vbp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 vlp vbp slp 0
-xlpd bp bp vbn 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlpd bp bp vbn 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xlpb bpb vr vbp vbp sky130_fd_pr__pfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
 vlpb bpb bpc 0
-xlpbd bpc bpc vbn 0 sky130_fd_pr__nfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
+xlpbd bpc bpc vbn 0 sky130_fd_pr__nfet_01v8 w=464 l=4 ad=269.12 as=269.12 pd=929.16 ps=929.16
 xlq bq vq slq vkp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 vlq vkp slq 0
-xlqd bq bq vkn 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlqd bq bq vkn 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xlqb bqb vr vkp vkp sky130_fd_pr__pfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
 vlqb bqb bqc 0
-xlqbd bqc bqc vkn 0 sky130_fd_pr__nfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
+xlqbd bqc bqc vkn 0 sky130_fd_pr__nfet_01v8 w=48 l=4 ad=27.84 as=27.84 pd=97.16 ps=97.16
 cln vbn 0 2p
 clk vkn 0 2p
 clp vbp 0 2p
 clq vkp 0 2p
 
-* load steps after precharge, three I0 on vbn and vbp, three K*I0 on vkn and vkp
-vsn sn 0 pwl(0 0 42m 0 42.01m 1)
-vsk sk 0 pwl(0 0 48m 0 48.01m 1)
-vsp sp 0 pwl(0 0 54m 0 54.01m 1)
-vsq sq 0 pwl(0 0 60m 0 60.01m 1)
+* load steps after precharge, whose release may come as late as 60 ms;
+* three I0 on vbn and vbp, three K*I0 on vkn and vkp
+vsn sn 0 pwl(0 0 66m 0 66.01m 1)
+vsk sk 0 pwl(0 0 72m 0 72.01m 1)
+vsp sp 0 pwl(0 0 78m 0 78.01m 1)
+vsq sq 0 pwl(0 0 84m 0 84.01m 1)
 bsn vdd vbn i = 450p*(temper+273.15)/300.15*v(sn)
 bsk vdd vkn i = 225p*(temper+273.15)/300.15*v(sk)
 bsp vbp 0 i = 450p*(temper+273.15)/300.15*v(sp)
@@ -100,28 +102,28 @@ print i0_ratio vbn1_v vbp1_room_v ibn1_i0 ikp1_i0
 alterparam rng=0
 reset
 save v(pre) v(half) v(vbn) v(vkn) v(vbp) v(vkp) v(vq)
-tran 20u 66m 0 20u uic
+tran 20u 90m 0 20u uic
 meas tran pre_s when v(pre)=v(half) fall=last
 let pre_ms = pre_s*1000
 
-meas tran bn_a find v(vbn) at=41.9m
-meas tran bn_hi max v(vbn) from=42m to=47.9m
-meas tran bn_lo min v(vbn) from=42.3m to=47.9m
-meas tran bn_b find v(vbn) at=47.9m
-meas tran kn_a find v(vkn) at=47.9m
-meas tran kn_hi max v(vkn) from=48m to=53.9m
-meas tran kn_lo min v(vkn) from=48.3m to=53.9m
-meas tran kn_b find v(vkn) at=53.9m
-meas tran bp_a find v(vbp) at=53.9m
-meas tran bp_lo min v(vbp) from=54m to=59.9m
-meas tran bp_hi max v(vbp) from=54.3m to=59.9m
-meas tran bp_b find v(vbp) at=59.9m
-meas tran kp_a find v(vkp) at=59.9m
-meas tran kp_lo min v(vkp) from=60m to=65.9m
-meas tran kp_hi max v(vkp) from=60.3m to=65.9m
-meas tran kp_b find v(vkp) at=65.9m
-meas tran vq_lo min v(vq) from=42m to=65.9m
-meas tran vq_hi max v(vq) from=42m to=65.9m
+meas tran bn_a find v(vbn) at=65.9m
+meas tran bn_hi max v(vbn) from=66m to=71.9m
+meas tran bn_lo min v(vbn) from=66.3m to=71.9m
+meas tran bn_b find v(vbn) at=71.9m
+meas tran kn_a find v(vkn) at=71.9m
+meas tran kn_hi max v(vkn) from=72m to=77.9m
+meas tran kn_lo min v(vkn) from=72.3m to=77.9m
+meas tran kn_b find v(vkn) at=77.9m
+meas tran bp_a find v(vbp) at=77.9m
+meas tran bp_lo min v(vbp) from=78m to=83.9m
+meas tran bp_hi max v(vbp) from=78.3m to=83.9m
+meas tran bp_b find v(vbp) at=83.9m
+meas tran kp_a find v(vkp) at=83.9m
+meas tran kp_lo min v(vkp) from=84m to=89.9m
+meas tran kp_hi max v(vkp) from=84.3m to=89.9m
+meas tran kp_b find v(vkp) at=89.9m
+meas tran vq_lo min v(vq) from=66m to=89.9m
+meas tran vq_hi max v(vq) from=66m to=89.9m
 
 let vbn_step_mv = (bn_hi-bn_a)*1000
 let vbn_ring_pct = (bn_b-bn_lo)/(bn_hi-bn_a)*100

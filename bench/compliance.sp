@@ -7,7 +7,6 @@ RUTIN output compliance: low-pass current against its pin voltage at a dc input 
 
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
 .option itl1=2000
-.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}

@@ -6,9 +6,8 @@ RUTIN datasheet curves: band-pass f0 against iref at both ranges, Q against the 
 .param range_level=0 k2_level=0 k1_level=1 k0_level=0
 
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
-* from the nodesets the filter's operating point can take more than the default 100 newton steps
+* the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
-.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}

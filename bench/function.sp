@@ -12,9 +12,8 @@ RUTIN five outputs at this run's own f0
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
 * trapezoidal integration rings on the held outputs, a constant +-60 pA from step to step
 .option method=gear
-* from the nodesets the filter's operating point can take more than the default 100 newton steps
+* the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
-.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}

@@ -1,5 +1,6 @@
 RUTIN integrator unity-gain frequency, fed from the bias block
 .include ../circuit/rutin_bias.spice
+.include ../circuit/rutin_oneshot.spice
 .include ../circuit/rutin_compressor.spice
 .include ../circuit/rutin_expander.spice
 .include ../circuit/rutin_integrator.spice

@@ -1,5 +1,6 @@
 * compressor and summer steps at the smallest and largest source capacitance
 .include ../circuit/rutin_bias.spice
+.include ../circuit/rutin_oneshot.spice
 .include ../circuit/rutin_compressor.spice
 .include ../circuit/rutin_sp.spice
 .include ../circuit/rutin_sn.spice

@@ -8,11 +8,8 @@ RUTIN start-up from a supply ramp with every capacitor discharged
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
 * trapezoidal integration rings on the held outputs, a constant +-60 pA from step to step
 .option method=gear
-* from the nodesets the filter's operating point can take more than the default 100 newton steps
+* the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
-.include nodeset.inc
-* uic starts from the nodesets where a node has one, so every such node is zeroed explicitly
-.include discharged.inc
 
 * op takes the dc value, the transient the ramp from 0 V
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -9,11 +9,10 @@ RUTIN two-tone IMD3 and output noise of the band-pass
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
 * trapezoidal integration rings on the held outputs, a constant +-60 pA from step to step
 .option method=gear
-* from the nodesets the filter's operating point can take more than the default 100 newton steps
+* the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
 * KLU gives wrong .noise results
 .option sparse
-.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}
@@ -52,7 +51,10 @@ let offset_bp_mv = 1000*(v(xdut.cbp) - v(xdut.vq))
 let offset_lp_mv = 1000*(v(xdut.clp) - v(xdut.vq))
 print offset_bp_mv offset_lp_mv
 
-noise v(ibp,ibps) isig1 dec 100 0.5 50
+* per-device parts over the band, for the bias block's share
+noise v(ibp,ibps) isig1 dec 100 0.5 50 1
+setplot noise2
+print all > twotone_summary.txt
 setplot noise1
 let onoise = onoise_spectrum
 let rsense = @rsense[resistance]*unitvec(length(frequency))

@@ -10,11 +10,10 @@ RUTIN two-tone IMD3, IMD2 and SNR of the band-pass against the modulation index
 .option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
 * trapezoidal integration rings on the held outputs, a constant +-60 pA from step to step
 .option method=gear
-* from the nodesets the filter's operating point can take more than the default 100 newton steps
+* the filter's operating point can take more than the default 100 newton steps
 .option itl1=2000
 * KLU gives wrong .noise results
 .option sparse
-.include nodeset.inc
 
 vdd vdd 0 {vdd}
 vrange range 0 {range_level*vdd}
@@ -62,7 +61,7 @@ wrdata twotone_sweep_noise.txt onoise rsense
 
 * m in hundredths; each level's earlier results go, so that a failed transient leaves no file
 set stop = 2
-foreach level 010 020 030 047 060 080 100 120
+foreach level 010 020 030 047 060 080 100 120 140
   destroy all
   let m = $level/100
   alterparam m_level = $&m

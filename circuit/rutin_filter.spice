@@ -1,4 +1,5 @@
 .include rutin_bias.spice
+.include rutin_oneshot.spice
 .include rutin_compressor.spice
 .include rutin_sp.spice
 .include rutin_sn.spice

@@ -18,9 +18,9 @@ xc9 vout vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
 
 * precharge: a diode pair ten times the unit settles vout to vq in about 1 ms
 * a unit pair keeps pq at vq when off, so the small pass switch sees almost no vds
-xun pq pq vbn vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xun pq pq vbn vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xup pq pq vbp vbp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
-xpn pq gn vbn vss sky130_fd_pr__nfet_01v8 w=320 l=1 ad=185.6 as=185.6 pd=641.2 ps=641.2
+xpn pq gn vbn vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=92.8 as=92.8 pd=321.16 ps=321.16
 xpp pq gp vbp vbp sky130_fd_pr__pfet_01v8 w=320 l=1 ad=185.6 as=185.6 pd=641.2 ps=641.2
 xgn gn pre pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xgp gp pre pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2

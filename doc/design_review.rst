@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). Lines 21 and 22 are the set-up on a fresh machine and the crossings, and lines 23 to 28 the cases met in building the model and the datasheet. This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
+The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). Lines 21 and 22 are the set-up on a fresh machine and the crossings, lines 23 to 28 the cases met in building the model and the datasheet, lines 29 to 34 a review of the bias lines, the loop's distortion and the mismatch spread, and line 35 the repairs of that review. This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
 
 .. list-table::
    :header-rows: 1
@@ -18,55 +18,55 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - high
      - The function bench runs its own ac analysis first, drives the transient at the f0 it measured and judges LP and HP against the Q it measured.
      - rows function_typ and function
-     - closed: function_typ and function met at every corner (sign-off run, schematic)
+     - closed: function_typ and function met at every corner (sign-off run, extracted integrator)
    * - 2
      - Both integration capacitors start at 0 V and slew toward vq at about I0, which takes longer than the 500 ms start-up row.
      - high
      - The bias block holds pre high after power-up. Each integrator then settles its output to vq through a local diode pair ten times the unit size, enabled only while pre is high.
      - row startup, supply ramp from 0 V with every capacitor discharged
-     - closed: startup 190 to 224 ms at the corners (sign-off run, extracted integrator)
+     - closed: startup 189 to 347 ms at the corners (sign-off run, extracted integrator)
    * - 3
      - An unweighted BP output has a gain of 1/K (+6 dB) at f0.
      - high
      - BP and the BP term of AP are expanders biased from the K lines (vkn, vkp), eight expanders in all.
      - rows gain and gain_mismatch, the BP and AP checks of function
-     - closed: gain -0.44 to -0.09 dB at the corners and -0.72 to +0.33 dB over 20 mismatch samples (sign-off run, extracted integrator)
+     - closed: gain -0.13 to -0.06 dB at the corners and -0.59 to +0.58 dB over 20 mismatch samples (sign-off run, extracted integrator)
    * - 4
      - The noise budget counted only the BP expander and fell short of 50 dB.
      - high
      - I0 = 150 pA and C near 100 pF per integrator, with full scale taken from a two-tone sweep. The noise of each block is read from .noise contributions, and the dynamic-range budget is in the design notes.
      - row snr at every corner
-     - open: snr is 44.7 to 47.2 dB at the 70 pA full scale (sign-off run, extracted integrator), on the pending list after three recorded attempts this round
+     - closed: snr 51.9 to 56.7 dB at the 150 pA full scale (sign-off run, extracted integrator), after the lines were rebuilt and the n units went to 16/4 (cases 29 to 31)
    * - 5
      - A model that keeps the nominal C misses the transistors' f0 by 10 to 12% at the capacitor corners.
      - medium
      - The model takes each integrator's unity-gain frequency (read as node voltages), the summer's K, low-pass weight and node gain, and the units' law from block benches at the same corner.
      - row model_f0
-     - closed: 1.02 to 2.08% at the three corners (make model run)
+     - closed: 0.30% at the three corners (make model run)
    * - 6
      - alter of the RANGE source is lost at reset, and .meas cards print f0_hz after every analysis.
      - medium
      - The ac bench uses alterparam on the range level before reset, and measures in its control block under names of their own, so f0_hz is printed once.
      - rows range_ratio and range_ratio_mismatch
-     - closed: range_ratio 9.71 to 10.71 at the corners, 9.54 to 9.97 over mismatch (sign-off run)
+     - closed: range_ratio 9.58 to 9.81 at the corners, 9.56 to 9.80 over mismatch (sign-off run)
    * - 7
      - .noise needs a voltage output, and an output held by a source has no noise voltage.
      - medium
      - The two-tone bench reads the BP current through a noiseless 1 MOhm sense resistor and divides by its value.
      - row snr, and the noise test of the measurement scripts
-     - closed: the noise is read through the sense resistor, 0.33 pA at tt
+     - closed: the noise is read through the sense resistor, 0.24 pA at tt
    * - 8
      - Parasitic poles on the in-loop nodes raise Q, and their effect adds around the loop.
      - medium
      - The sum of C_node/C over the in-loop nodes is budgeted at 0.037 and listed in the design notes.
      - rows q and q_mismatch
-     - closed: the in-loop sum is 0.030 on the schematic and 0.033 with the extracted wiring, inside the budget; q is 1.93 to 1.97 at the corners (sign-off run)
+     - partly closed: the sum was 0.033 with the extracted wiring in the previous landing; the 16/4 n units add gate capacitance, which the K pair, now 8% wide, returns: Q is 1.98 to 2.04 at the corners (sign-off run). The sum has not been read again from node capacitances
    * - 9
      - A failed operating point falls back to a short transient and leaves the integrators near 0 V with no error.
      - medium
      - Every bench turns the fallback off (optran 1 1 1 0 0 0) and prints each integrator's offset from vq, which a goal bounds.
      - goals on the offset_bp and offset_lp rows
-     - closed: offsets 0.92 mV at most at the corners (sign-off run)
+     - closed: offsets 0.04 mV at most at the corners (sign-off run)
    * - 10
      - The default reltol gives errors larger than the IMD3 products.
      - medium
@@ -78,7 +78,7 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - high
      - Each integrator charges its own capacitor from a local diode pair of ten units that settles to vq in about 1 ms. pre falls only after a timer of tens of milliseconds that starts once the bias lines are up.
      - row startup
-     - closed: startup met at every corner, pre falls at 27 to 38 ms
+     - closed: startup met at every corner, pre falls at 31 to 46 ms
    * - 12
      - A start-up bench that settles against the record's own end passes a filter stuck in the hang-up state.
      - high
@@ -90,49 +90,49 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - medium
      - Full scale is an input level (70 pA rms for the two tones together), and snr_db uses the measured output tones.
      - row snr at ff_hot
-     - open: C is 7% larger, which centres f0 (11.4 to 13.0 Hz) on the tones, but ff_hot is still the worst corner at 44.7 dB
+     - closed: f0 is 11.8 to 14.8 Hz at the corners and the snr row holds at every corner; ff_hot is the lowest at 51.9 dB (sign-off run)
    * - 14
      - Only K code 2 is simulated, so swapped or missing k0 and k2 branches pass.
      - medium
      - The ac bench also measures Q at code 1 (Q = 3) and code 4 (Q = 1.2), each bounded by a goal.
      - goals on the q_code1 and q_code4 rows
-     - closed: Q 2.91 to 3.00 at code 1 and 1.15 to 1.17 at code 4 at the corners (sign-off run)
+     - closed: Q 3.08 to 3.28 at code 1 and 1.15 to 1.17 at code 4 at the corners (sign-off run)
    * - 15
      - The LP step cannot show ringing in the compressor or summer loops.
      - medium
      - A block bench steps the compressor input with 0.05 pF and 10 pF of source capacitance and watches the compressor and summer nodes, counted from vq, with a 10 us maximum step. Goals bound each overshoot at 15%. A 1 pF input capacitor on the compressor node keeps it clear of the bias followers' loops.
      - goals on the four overshoot rows of the loopstep bench
-     - closed: overshoot 10.7% at most at the corners, with 2.4 pF on the compressor node
+     - closed: overshoot 4.1% at most at the corners, with 2.4 pF on the compressor node
    * - 16
      - The integrator's gain depends on the sign of its state: S'/C falls from 1.05 to 0.82 of its quiescent value over 60 mV either side of vq, because the pfet's subthreshold slope at W/L = 1 moves from 40 to 52 mV between 150 pA and 1.5 nA. Second-order products exceed IMD3.
      - high
      - Every translinear unit is 32/1, where the pfet's slope stays near 33 to 36 mV up to 1.5 nA, and the cosh cell's p half is a plain unit. Full scale rose from 40 to 70 pA.
      - static S'/C check at three corners and both RANGE settings, two-tone sweep with IMD2 and IMD3 (design notes), rows imd3, imd2 and snr
-     - closed for linearity: the static ratio stays within 1.2% over the full-scale swing at RANGE=0, and 1% IMD3 moved from 55 to 80 pA at the worst corner; snr stays open
+     - closed: the static ratio stays within 1.2% over the full-scale swing at RANGE=0 (previous landing), and IMD3 at the 150 pA full scale is 0.68% at most (sign-off run)
    * - 17
      - vq carries a third of the output noise power, because the lines follow vq while the states sit on capacitors to vss.
      - high
      - Not fixed. Returning the capacitors to vq cut the noise by 1.6 dB but raised IMD3 as much, so the SNR at the 1% level did not move. A filtered vq, bypassed during precharge and after a RANGE edge, is the next step.
      - .noise by block at three corners (design notes), row snr
-     - open: the iref diode and the vq diode still give 27% of the output noise power at tt
+     - closed: the bias block gives 5.5 to 5.9% of the output noise power (sign-off run); see case 30, which corrects this case's fix
    * - 18
      - BP gain over mismatch: +0.54 dB systematic and 0.27 dB sigma from the 16 unit devices outside the loop; chp at 1.41 pF is the largest in-loop node.
      - medium
      - The compressor and the S+ cell use two units a half, the K pair is 5% wide to return the damping that the in-loop capacitance takes. Notch and AP from the summer's identities were tried and left the notch 19.2 dB down at ff_hot, so they were not kept.
      - row gain_mismatch, node-capacitance table in the design notes
-     - closed: -0.72 to +0.33 dB over 20 samples (sign-off run); chp is 1.02 pF
+     - closed: -0.59 to +0.58 dB over 20 samples (sign-off run)
    * - 19
      - At ff_hot f0 sits at 14.9 Hz and the 11 and 12 Hz tones lose 3.3 dB, which with the higher noise makes the whole spread of snr across corners.
      - medium
      - C is 7% larger (ten MIM units of 70.4 um).
      - rows snr and f0
-     - partly closed: f0 is 11.4 to 13.0 Hz and 11.0 to 15.1 Hz over mismatch (sign-off run); ff_hot is still the worst snr corner
+     - closed: f0 is 11.8 to 14.8 Hz at the corners and 12.5 to 14.1 Hz over mismatch (sign-off run); snr holds at ff_hot
    * - 20
      - RANGE=1 was judged on its f0 ratio alone.
      - medium
      - The ac bench prints Q and gain at RANGE=1, bounded by goals, and a RANGE=1 two-tone bench runs tones and full scale scaled with f0 and I0.
      - goals on q_range1 and gain_range1, stretch rows imd3_range1 and snr_range1
-     - closed for Q and gain: 1.94 to 1.95 and -0.03 to +0.02 dB; the two-tone rows miss, IMD3 1.04% at ss_cold and SNR 43.3 to 45.5 dB, and are printed as unmet
+     - closed for Q and gain: 1.96 to 2.02 and -0.05 to +0.13 dB; SNR at RANGE=1 is 52.7 to 57.1 dB, and IMD3 at RANGE=1 1.41% at ss_cold misses and is pending (sign-off run)
    * - 21
      - On a fresh machine make typ stopped in the two-tone post (no scipy) and make test had no pytest.
      - medium
@@ -144,13 +144,13 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - medium
      - make crossings runs each block's shortest bench at slow and cold, fast and hot at 1.62 V, and passives against transistors.
      - make crossings, its table in the design notes
-     - closed: every row holds at the four crossings (crossing run)
+     - open: at ss, 1.62 V, 0 C with the passives low the vbn and vkn followers rebound by 91 and 83% (crossing run); pending
    * - 23
      - With the integrator's unity-gain frequency read through an expander and the summer taken as exact, the model's f0 comes out 5.3% above the transistors' at ff_hot.
      - medium
      - The integrator bench reads its unity-gain frequency as node voltages, and the summer bench gives its node gain (0.92 to 0.97) as GSUM.
      - row model_f0
-     - closed: 1.02 to 2.08% (make model run)
+     - closed: 0.30% (make model run)
    * - 24
      - A slip in a block that the model reads, the summer's K pair drawn at twice its width, must move a model figure and be caught.
      - medium
@@ -162,19 +162,19 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - low
      - The cosh law is fitted within 70 mV of vq, where the full-scale states stay.
      - model bench at ff_hot
-     - closed: 0.70% rms at ff_hot (make model run)
+     - closed: 0.70% rms at ff_hot in the previous landing; the model bench fits it again at every make model run
    * - 26
      - The model's IMD3 is 5 to 18 times below the transistors' at every level, because the bias lines move by 0.6% of UT with the signal and the model holds them still.
      - medium
      - Recorded as a miss in the model record and the design notes; the lines' impedance and each node's share of their current are the model's next parameters.
      - make model, its IMD3 table
-     - open
+     - partly closed: with still lines the model's IMD3 agrees within 25% at ff_hot, and is 0.24 to 0.43 times the transistors' at tt and ss_cold at m = 1.4, from the units' drain conductance (make model run)
    * - 27
      - The start-up bench held the output pins at vdd/2 from t = 0 while the supply ramped from 0 V, so each expander drove 0.57 mA into the unpowered supply for a few microseconds.
      - low
      - The next stages ramp with the supply.
      - row startup
-     - closed: 190 to 224 ms, unchanged (sign-off run)
+     - closed: 189 to 347 ms (sign-off run)
    * - 28
      - A datasheet figure copied by hand can drift from the sign-off run.
      - low
@@ -182,3 +182,45 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - make datasheet
      - closed: built from the final sign-off run
 
+   * - 29
+     - Line DC error under load. Loaded, vbn, vbp, vkn and vkp sat 0.8 to 3.7 mV from an unloaded bias block's levels at tt and ff_hot, because each follower's replica drain moved with its load, so the cells carried less than I0. f0 was 12.95 Hz at ff_hot against 14.39 Hz with unloaded levels, and at the 5 Hz setting at ff, 70 C 3.84 Hz against 4.99 Hz, a tuning law of 0.296 against 5/13.
+     - high
+     - Four replica units a follower on a filtered vq, their drains held near vq by a cascode from vcn at every load, and an nfet source follower between the cascode and the follower's sink. f0 stays centred with the existing 7% of extra C. The remaining tuning error at 70 C was junction leakage, met by a leakage replica on pm (design notes, "Leakage at the 5 Hz setting").
+     - lines bench rows vbn_error to vkp_error_range1 and line_error_5hz; ac5 rows tuning_law, f0_5hz and gain_5hz
+     - closed for the lines: 0.03 mV at most at every corner, both RANGE settings and the 5 Hz setting at 70 C; tuning law -0.55 to +0.90% at 70 C (sign-off run). f0 at the 5 Hz setting at ff_hot, 70 C is 5.64 Hz, above its 5.5 Hz goal, and is pending (design notes)
+   * - 30
+     - Line noise. The lines gave about 45% of the output noise power, and vq's noise reached the output through the replicas, so case 17's filter on vq for its consumers would buy nothing.
+     - high
+     - vq filtered where the replicas see it: an nfet pseudo-resistor into 10 pF, a corner near 0.4 Hz, bypassed by a one-shot after power-up and every mode edge. Four-unit replicas quarter the followers' own noise.
+     - row bias_noise, the bias block's share of the .noise output power, with the resistors' and devices' parts checked to add up to the total
+     - closed: 5.6 to 5.8% at the corners against 10% (twotone bench, extracted integrator)
+   * - 31
+     - The loop's own distortion capped full scale. With the lines held in AC IMD3 at 150 pA at ff_hot was still 2.62%, against 0.28% in the model.
+     - high
+     - Each block's ideal law was put in its place in test decks (design notes, "The loop's own distortion"). The multiplier/divider was the largest term, and its cause the n units' drain conductance at about 120 mV of vds. Every n unit is now 16/4. Full scale was taken again from a sweep of 0.1 to 1.4 I0 at three corners and declared at 150 pA, where IMD3 at ss_cold, the worst corner, is 0.71%.
+     - rows imd3 and snr; the level sweep of make corners
+     - closed: snr 51.9 to 56.7 dB and IMD3 0.23 to 0.68% at the 150 pA full scale (sign-off run, extracted integrator). The dynamic range at tt is 54.9 dB against the 56 dB stretch row, and IMD3 at RANGE=1 1.41% at ss_cold, both pending
+   * - 32
+     - A filtered reference leaks a DC error: its bypass switch's drain leakage through a filter resistance of tens of gigaohms moves the lines at 70 C.
+     - high
+     - Every junction on vqf (pseudo-resistor, bypass switch) sits in an isolated p-well tied to vq and sees no voltage.
+     - rows reference_error and reference_error_range1 at 70 C, 1.62 and 1.98 V
+     - closed: vqf within 0.02 uV of vq at every corner, 70 C, both supplies and both RANGE settings (lines bench)
+   * - 33
+     - Mode edges with a filtered reference: a K or RANGE edge moves the lines, which a 0.5 Hz filter would follow for seconds, and nothing marks an edge.
+     - medium
+     - A retriggerable one-shot on range and k2 to k0 bypasses the reference filter for tens of milliseconds after each edge and leaves the integrators' precharge alone.
+     - modeedge bench and row mode_edge, K from code 2 to 5 to 0 to 2 and RANGE from 0 to 1 to 0
+     - open: every output settles within 2% of I0 in 502 ms at most at tt and ff_hot, but at ss_cold the RANGE 0 to 1 edge sets the loop into a growing oscillation while the integrators hold the old vq; pending
+   * - 34
+     - Mismatch spread above budget: sigma(f0)/f0 6.8%, sigma(Q)/Q 6.3% and sigma(gain) 0.23 dB over the 20 samples.
+     - medium
+     - Sensitivity to each device's threshold, scaled by the kit's sigma, located the spread (design notes, "Mismatch spread"). The reference diode and its range copies went to 16/16. Two thirds of the f0 variance is in the loop's units, whose fivefold area would take the in-loop sum from 0.037 to about 0.16 of C; that was not taken.
+     - rows f0_sigma, q_sigma, gain_sigma and range_ratio_sigma with statistic over the 20 samples
+     - open: 3.7%, 5.2% and 0.30 dB against 2%, 3% and 0.2 dB, pending; the ratio's 0.77% meets 2%
+   * - 35
+     - The README and datasheet called UT the thermal voltage in f0 = I0/(pi C UT); .ci/run made a venv without installing python3-venv; the design notes blamed leakage for the 5 Hz figures.
+     - low
+     - UT = n kT/q is stated where f0 is given, .ci/run installs python3-venv, and the notes' section on the 5 Hz setting gives the measured causes.
+     - .ci/run on a clean clone; make datasheet
+     - closed

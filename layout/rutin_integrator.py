@@ -8,15 +8,19 @@ CAP_W = 70.4
 CAP_COLS = 5
 # dummy ring: strips of unit length, narrower than a unit to save area
 RING_W = 10.0
-# translinear unit, one finger a unit: an 8 um finger falls in another model bin,
+# translinear units, one finger a unit: an 8 um finger falls in another model bin,
 # with 16% more pfet current than the 32 um schematic device at the same gate voltage
 UNIT_W = 32
 UNIT_L = 1
 FINGER = UNIT_W
-# divider pairs, two units
-PAIR_W = 64
+# n unit at l=4, whose drain conductance is a fifth of the 32/1 device's
+N_W = 16
+N_L = 4
+# divider pairs, two n units
+PAIR_W = 2 * N_W
 # precharge pair, ten units
 PRE_W = 320
+PRE_WN = 10 * N_W
 # p half of the C+ cell
 CP_WP = 32
 
@@ -43,42 +47,43 @@ CAP_GAP = 3.0
 PLATE = 4.0
 
 D = ("dummy", FINGER, UNIT_L)
+DN = ("dummy", N_W, N_L)
 # a tap strip across the row, so no diffusion is 15 um from a tap (LU.2, LU.3)
 T = ("tap",)
 
 
-def weave(pattern, *devices):
+def weave(pattern, *devices, finger=FINGER):
     """Fingers in the order of pattern, letter a for the first device, b for the next, t a tap strip."""
     for i, (w, *_) in enumerate(devices):
-        assert pattern.count("abcd"[i]) * FINGER == w
-    return [T if c == "t" else (FINGER,) + devices["abcd".index(c)][1:] for c in pattern]
+        assert pattern.count("abcd"[i]) * finger == w
+    return [T if c == "t" else (finger,) + devices["abcd".index(c)][1:] for c in pattern]
 
 
 # rows from the bottom: (kind, ring net, devices as (w, l, d, g, s) or D)
 # divider pairs abba between dummies, then the divider followers, the cascodes and the switches
-n_quads = ([D] + weave("abba", (PAIR_W, UNIT_L, "ba", "ba", "sa"), (PAIR_W, UNIT_L, "da", "x", "sa")) +
-           [D, T, D] + weave("abba", (PAIR_W, UNIT_L, "bb", "bb", "sb"), (PAIR_W, UNIT_L, "db", "x2", "sb")) +
-           [D, T,
+n_quads = ([DN] + weave("abba", (PAIR_W, N_L, "ba", "ba", "sa"), (PAIR_W, N_L, "da", "x", "sa"), finger=N_W) +
+           [DN, T, DN] + weave("abba", (PAIR_W, N_L, "bb", "bb", "sb"), (PAIR_W, N_L, "db", "x2", "sb"), finger=N_W) +
+           [DN, T,
             (1, 8, "sa", "da", "vss"), (1, 8, "sb", "db", "vss"),
             (8, 2, "d", "vcn", "an"), (8, 2, "d", "vcn", "qm"),
             (0.42, 1, "gn", "pre", "pq"), (0.42, 1, "gp", "pre", "pq"), (0.42, 1, "vout", "pre", "pq"),
             (0.42, 1, "gn", "preb", "vss"), (0.42, 1, "preb", "pre", "vss")])
 
 
-def pairs(*devices):
+def pairs(*devices, finger=FINGER):
     """Unit halves by twos, a unit beside the one it is matched to in its loop."""
-    return sum((weave("ab", *devices[i:i + 2]) for i in range(0, len(devices), 2)), [])
+    return sum((weave("ab", *devices[i:i + 2], finger=finger) for i in range(0, len(devices), 2)), [])
 
 
 # the precharge unit centred in the ten of the wide one
 PRE = "bbbtbbabbtbbb"
 # unit halves next to the channel, precharge beyond them
-n_units = ([D] +
-           pairs((UNIT_W, UNIT_L, "vout", "ba", "vbn"), (UNIT_W, UNIT_L, "x", "x", "vbn"),
-                 (UNIT_W, UNIT_L, "x", "vin", "vbn"), (UNIT_W, UNIT_L, "an", "vout", "vbn")) + [T] +
-           pairs((UNIT_W, UNIT_L, "x2", "x2", "vbn"), (UNIT_W, UNIT_L, "y", "bb", "vbn"),
-                 (UNIT_W, UNIT_L, "b", "b", "vbn"), (UNIT_W, UNIT_L, "qm", "b", "vbn")) + [T] +
-           weave(PRE, (UNIT_W, UNIT_L, "pq", "pq", "vbn"), (PRE_W, UNIT_L, "pq", "gn", "vbn")) + [D])
+n_units = ([DN] +
+           pairs((N_W, N_L, "vout", "ba", "vbn"), (N_W, N_L, "x", "x", "vbn"),
+                 (N_W, N_L, "x", "vin", "vbn"), (N_W, N_L, "an", "vout", "vbn"), finger=N_W) + [T] +
+           pairs((N_W, N_L, "x2", "x2", "vbn"), (N_W, N_L, "y", "bb", "vbn"),
+                 (N_W, N_L, "b", "b", "vbn"), (N_W, N_L, "qm", "b", "vbn"), finger=N_W) + [T] +
+           weave(PRE, (N_W, N_L, "pq", "pq", "vbn"), (PRE_WN, N_L, "pq", "gn", "vbn"), finger=N_W) + [DN])
 # the quadrant references and the y mirror in one common-centroid group
 p_units = ([D] +
            pairs((UNIT_W, UNIT_L, "x", "x", "vbp"), (UNIT_W, UNIT_L, "x2", "x", "vbp"),

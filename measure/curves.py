@@ -393,12 +393,7 @@ def plot(runs, out):
 def read_levels(path):
     """{corner: (m, imd3_pct, snr_db)} of a level table, in order of m."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
+    text = records.open_text(path, "utf-8")
     # the records of make corners and make model open with a line that names their generator
     reader = csv.reader(line for line in text.splitlines() if not line.startswith("#"))
     header = next(reader, None)

@@ -214,8 +214,9 @@ def build(options):
         "## Supply, reference and full scale",
         "",
         "The supply is 1.62 to 1.98 V, and the bias block and the reference mirror are included in the power row. "
-        "iref is a PTAT current drawn from vdd. The pole frequency follows f0 = I0/(pi C UT), and I0 and UT both "
-        "follow absolute temperature, so f0 keeps its value over temperature and scales with iref (curve below). "
+        "iref is a PTAT current drawn from vdd. The pole frequency follows f0 = I0/(pi C UT), where UT = n kT/q is the "
+        "units' subthreshold slope voltage, n being the slope factor. I0 and UT both follow absolute temperature, "
+        "so f0 keeps its value over temperature and scales with iref (curve below). "
         "RANGE=1 multiplies I0 by ten on the same capacitors.",
         "",
         f"Full scale is declared once, as {scale:g} pA rms for the two tones together (each tone at {scale:g} pA peak), "

@@ -12,7 +12,7 @@ from . import MeasureError, icarus, model_params, records, spice, tones, twotone
 from .model import CORNER_FILE, PARAMS_FILE, read_params
 
 SWEEP_STEP_S = 1e-5
-LEVELS = (0.10, 0.20, 0.30, 0.47, 0.60, 0.80, 1.00, 1.20)
+LEVELS = (0.10, 0.20, 0.30, 0.47, 0.60, 0.80, 1.00, 1.20, 1.40)
 CORNERS = ("ss_cold", "tt", "ff_hot")
 AGREEMENT = ["model_f0_hz", "transistor_f0_hz", "f0_error_pct", "model_q", "transistor_q", "model_range_ratio", "transistor_range_ratio"]
 LEVEL_COLUMNS = ["corner", "m", "imd3_pct", "imd2_pct", "sig_pa", "snr_db"]

@@ -1,5 +1,8 @@
 """Output noise from a .noise spectral density."""
 
+import math
+import re
+
 import numpy as np
 
 from . import MeasureError
@@ -24,3 +27,50 @@ def integrated_rms(frequency, density, low, high):
     band = np.concatenate(([low], frequency[inside], [high]))
     spectrum = np.concatenate(([ends[0]], power[inside], [ends[1]]))
     return float(np.sqrt(np.trapezoid(spectrum, band)))
+
+
+# a MOSFET's own total in ngspice's noise summary, its parts (id, 1overf, ...) follow after one more dot
+DEVICE_TOTAL = re.compile(r"^onoise_total\.m\.(\S+)\.msky130_fd_pr__\w+$")
+# a resistor's total, r.PATH inside a subcircuit, with its parts as _thermal and _1overf
+RESISTOR_TOTAL = re.compile(r"^onoise_total_(?:r\.)?(?!\S*_(?:thermal|1overf)$)(\S+)$")
+SUMMARY_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def share(summary, instance):
+    """Fraction of the output noise power that comes from the devices under an instance path.
+
+    summary is the text that 'print all' writes of a noise2 plot (pts_per_summary set),
+    instance a path such as xdut.xbias. The devices and resistors found must add up to the total,
+    so that a renamed kind of device can't drop out of the sum unseen.
+    """
+    total, parts, inside = None, 0.0, 0.0
+    for line in summary.splitlines():
+        if not line.strip():
+            continue
+        match = SUMMARY_LINE.match(line)
+        if not match:
+            raise MeasureError(f"unreadable noise summary line: {line.strip()!r}")
+        name, text = match.groups()
+        if not name.startswith("onoise_total"):
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"unreadable noise summary value: {line.strip()!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"noise summary value out of range: {line.strip()!r}")
+        if name == "onoise_total":
+            total = value
+            continue
+        device = DEVICE_TOTAL.match(name) or RESISTOR_TOTAL.match(name)
+        if device:
+            parts += value**2
+            if (device.group(1) + ".").startswith(instance.rstrip(".") + "."):
+                inside += value**2
+    if total is None or total <= 0:
+        raise MeasureError("the noise summary has no positive onoise_total")
+    if abs(parts / total**2 - 1) > 0.01:
+        raise MeasureError(f"devices add up to {100 * parts / total**2:.1f}% of the total noise power, not 100%")
+    if inside == 0:
+        raise MeasureError(f"no noise from devices under {instance}")
+    return inside / total**2

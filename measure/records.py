@@ -16,6 +16,25 @@ def bench_file(name):
     return Path(folder) / name
 
 
+def open_text(path, encoding="ascii"):
+    """The text of a file, or a MeasureError that names it."""
+    path = Path(path)
+    try:
+        return path.read_text(encoding=encoding)
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+
+
+def read_text(path):
+    """The whole text of a file that ngspice wrote, which ends with a newline unless it was cut short."""
+    text = open_text(path)
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: ends in the middle of a line, so it was cut short")
+    return text
+
+
 def read_columns(path, names, scale=None, min_rows=2, until=None):
     """{name: column} of a wrdata file whose vectors are exactly names, after its scale.
 
@@ -26,16 +45,7 @@ def read_columns(path, names, scale=None, min_rows=2, until=None):
     until is the stop time of the deck's analysis, which the record must reach.
     """
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-
-    # ngspice ends every row with a newline, so a missing one means the write was cut short
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path}: ends in the middle of a line, so it was cut short")
+    text = read_text(path)
     lines = text[:-1].split("\n")
     header = lines[0].split()
     if len(header) != len(names) + 1 or header[1:] != list(names) or scale is not None and header[0] != scale:

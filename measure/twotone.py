@@ -11,12 +11,18 @@ TONES_HZ = (11.0, 12.0)
 WINDOW_S = (1.0, 2.0)
 NOISE_BAND_HZ = (0.5, 50.0)
 
+# the bias block's instance in the bench
+BIAS_BLOCK = "xdut.xbias"
+
 # stop time of the deck's transient
 STOP_S = 2.0
 
 
-def figures(noise_file, tran_file, tones_hz, window_s, band_hz, stop_s):
-    """Output noise over band_hz, and the two tones with their products over window_s, from one run's records."""
+def figures(noise_file, tran_file, tones_hz, window_s, band_hz, stop_s, summary_file=None):
+    """Output noise over band_hz, and the two tones with their products over window_s, from one run's records.
+
+    summary_file, the noise summary by device over the same band, gives the bias block's share.
+    """
     spectrum = records.read_columns(records.bench_file(noise_file), ["onoise", "rsense"], scale="frequency")
     sense = spectrum["rsense"]
     if np.any(sense <= 0) or np.ptp(sense) > 0:
@@ -33,17 +39,22 @@ def figures(noise_file, tran_file, tones_hz, window_s, band_hz, stop_s):
     if noise_rms <= 0:
         raise MeasureError("the integrated output noise is zero")
 
+    shares = {}
+    if summary_file is not None:
+        shares["bias_noise_pct"] = 100 * noise.share(records.read_text(records.bench_file(summary_file)), BIAS_BLOCK)
+
     return {
         "imd3_pct": tones.imd3_percent(lower, low, high, upper),
         "imd2_pct": tones.imd2_percent(difference, low, high, total),
         "sig_pa": 1e12 * signal_rms,
         "noise_pa": 1e12 * noise_rms,
         "snr_db": 20 * np.log10(signal_rms / noise_rms),
+        **shares,
     }
 
 
 def measure():
-    return figures("twotone_noise.txt", "twotone_tran.txt", TONES_HZ, WINDOW_S, NOISE_BAND_HZ, STOP_S)
+    return figures("twotone_noise.txt", "twotone_tran.txt", TONES_HZ, WINDOW_S, NOISE_BAND_HZ, STOP_S, "twotone_summary.txt")
 
 
 if __name__ == "__main__":

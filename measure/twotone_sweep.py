@@ -6,7 +6,7 @@ from . import MeasureError, records, twotone
 from .report import run
 
 # two-tone rms over I0 in hundredths, as the deck's loop names its files
-LEVELS = ("010", "020", "030", "047", "060", "080", "100", "120")
+LEVELS = ("010", "020", "030", "047", "060", "080", "100", "120", "140")
 
 NOISE_FILE = "twotone_sweep_noise.txt"
 

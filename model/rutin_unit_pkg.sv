@@ -5,7 +5,7 @@ package rutin_unit_pkg;
   // newton stops once its step squared is below TOL; the error left in ln(i) is of the
   // order of that square
   localparam real TOL = 2e-10;
-  // beyond 40 thermal voltages no node of the filter is sane
+  // beyond 40 UT (n kT/q) no node of the filter is sane
   localparam real YMAX = 40.0;
 
   function real clamp(input real y);

@@ -19,6 +19,21 @@ def write_wrdata(path, columns):
     return path
 
 
+def noise_summary(devices, resistors=None):
+    """A noise2 plot as 'print all' writes it, each device's total over the band, with parts and input-referred lines."""
+    resistors = resistors or {"rsrc": 1e-8}
+    power = sum(value**2 for value in devices.values()) + sum(value**2 for value in resistors.values())
+    lines = [f"inoise_total = {np.sqrt(power) / 5:.10e}", f"onoise_total = {np.sqrt(power):.10e}"]
+    for path, value in devices.items():
+        kind = "pfet" if path.endswith("p") else "nfet"
+        lines.append(f"onoise_total.m.{path}.msky130_fd_pr__{kind}_01v8 = {value:.10e}")
+        lines.append(f"onoise_total.m.{path}.msky130_fd_pr__{kind}_01v8.id = {0.9 * value:.10e}")
+        lines.append(f"onoise_total.m.{path}.msky130_fd_pr__{kind}_01v8.1overf = {0.4 * value:.10e}")
+    for name, value in resistors.items():
+        lines += [f"onoise_total_{name} = {value:.10e}", f"onoise_total_{name}_thermal = {value:.10e}", f"onoise_total_{name}_1overf = 0.0000000000e+00"]
+    return "\n".join(lines) + "\n"
+
+
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     """A run folder as signoff gives it to a post script."""

@@ -22,9 +22,6 @@ def on_standin(deck, filter_text=None):
     text, found = re.subn(r"(?m)^\.include \.\./circuit/rutin_filter\.spice$", f".include {standin}", text)
     assert found == 1, f"{deck} does not include the filter as expected"
     text = re.sub(r"(?m)^\.include fullscale\.inc$", f".include {ROOT / 'bench' / 'fullscale.inc'}", text)
-    # the nodeset table names the transistors' nodes, so the stand-in brings its own
-    text = re.sub(r"(?m)^\.include nodeset\.inc$", f".include {CASES / 'standin_nodeset.inc'}", text)
-    text = re.sub(r"(?m)^\.include discharged\.inc$", f".include {CASES / 'standin_discharged.inc'}", text)
     return text
 
 
@@ -58,7 +55,7 @@ def run_bench(bench, folder):
     assert code == 0, log[-2000:]
     assert not TROUBLE.search(log), TROUBLE.search(log)[0]
     printed = figures(log)
-    post = {"twotone", "twotone_r1", "function", "step", "startup"}
+    post = {"twotone", "twotone_r1", "function", "step", "startup", "modeedge"}
     if bench in post:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
         done = subprocess.run([sys.executable, "-m", f"measure.{bench}"], cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -126,6 +123,13 @@ def test_startup(tmp_path):
     found = run_bench("startup", tmp_path)
     assert found["settled"] == 1 and found["offsets_ok"] == 1
     assert found["settle_ms"] < 500
+
+
+def test_modeedge(tmp_path):
+    # the stand-in's states rest at vq through every edge, so nothing leaves the band
+    found = run_bench("modeedge", tmp_path)
+    assert found["edges_settled"] == 5
+    assert found["settle_worst_ms"] < 1
 
 
 def test_power(tmp_path):

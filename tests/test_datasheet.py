@@ -51,7 +51,7 @@ def test_datasheet_quotes_the_run(tmp_path):
     # the narrowest output range over the corners, either order of the runs
     assert "| ilp ihp ibp inotch iap | current outputs | 0.44 to 1.51 V |" in text
     assert "IMD3 is 5 to 10 times and its IMD2 2.0 to 3.0 times below" in text
-    assert "70 pA rms" in text
+    assert "150 pA rms" in text
     first = np.geomspace(0.5, 500, 301)[np.geomspace(0.5, 500, 301) >= 200][0]
     assert f"the all-pass output is 1 dB down from {first:.0f} Hz" in text
     assert "| extracted integrator | sign-off, integrator | met |" in text

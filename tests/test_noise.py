@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
+from conftest import noise_summary
 from measure import MeasureError
-from measure.noise import integrated_rms
+from measure.noise import integrated_rms, share
 
 SWEEP = np.logspace(np.log10(0.5), np.log10(50), 201)
 
@@ -28,3 +29,36 @@ def test_sweep_must_cover_the_band():
         integrated_rms(SWEEP[SWEEP < 40], np.full(np.count_nonzero(SWEEP < 40), 1e-9), 0.5, 50)
     with pytest.raises(MeasureError, match="cover"):
         integrated_rms(SWEEP[SWEEP > 1], np.full(np.count_nonzero(SWEEP > 1), 1e-9), 0.5, 50)
+
+
+def test_share_of_a_block():
+    summary = noise_summary({"xdut.xbias.xq": 3e-7, "xdut.xbias.xrbp": 1e-7, "xdut.xsum.xkn": 4e-7, "xdut.xbiasx.xa": 2e-7})
+    assert share(summary, "xdut.xbias") == pytest.approx(10 / 30.01, rel=1e-9)
+    assert share(summary, "xdut.xsum.") == pytest.approx(16 / 30.01, rel=1e-9)
+
+
+def test_share_needs_every_part_of_the_total():
+    summary = noise_summary({"xdut.xbias.xq": 3e-7, "xdut.xsum.xkn": 4e-7})
+    short = summary.replace("onoise_total = 5.0", "onoise_total = 6.0")
+    with pytest.raises(MeasureError, match="add up"):
+        share(short, "xdut.xbias")
+
+
+@pytest.mark.parametrize("cut", ["onoise_total = ", "onoise_total = 5.0000000000e-07\n", "garbled"])
+def test_share_refuses_a_broken_summary(cut):
+    summary = noise_summary({"xdut.xbias.xq": 3e-7, "xdut.xsum.xkn": 4e-7})
+    broken = {"onoise_total = ": summary.replace("onoise_total = ", "onoise_total = nan#", 1),
+              "onoise_total = 5.0000000000e-07\n": "\n".join(line for line in summary.splitlines() if not line.startswith("onoise_total =")),
+              "garbled": summary + "onoise_total.m.xdut.xq\n"}[cut]
+    with pytest.raises(MeasureError):
+        share(broken, "xdut.xbias")
+
+
+def test_share_of_a_block_with_no_devices():
+    with pytest.raises(MeasureError, match="no noise"):
+        share(noise_summary({"xdut.xsum.xkn": 4e-7}), "xdut.xbias")
+
+
+def test_share_counts_resistors_inside_the_block():
+    summary = noise_summary({"xdut.xsum.xkn": 4e-7}, {"rsrc": 1e-8, "r.xdut.xbias.rf": 3e-7})
+    assert share(summary, "xdut.xbias") == pytest.approx(9 / 25.01, rel=1e-9)

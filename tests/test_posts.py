@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_post, uneven_time, write_wrdata
+from conftest import ROOT, noise_summary, run_post, uneven_time, write_wrdata
 from measure import MeasureError, function, startup, step, twotone, twotone_r1
 
 F0, Q = 12.2, 2.1
@@ -78,6 +78,7 @@ def write_twotone_run(folder, lower_pct, upper_pct, difference_pct=0.3, sum_pct=
     bp += 1.25e-12 * (lower_pct * np.sin(2 * np.pi * 10 * time) + upper_pct * np.cos(2 * np.pi * 13 * time)) + 3e-12
     bp += 1.25e-12 * (difference_pct * np.sin(2 * np.pi * 1 * time + 0.7) + sum_pct * np.cos(2 * np.pi * 23 * time - 0.4))
     write_wrdata(folder / "twotone_tran.txt", {"time": time, "bp": bp})
+    (folder / "twotone_summary.txt").write_text(noise_summary({"xdut.xbias.xq": 3e-7, "xdut.xsum.xkn": 4e-7}))
 
 
 @pytest.mark.parametrize("lower_pct, upper_pct", [(0.5, 0.8), (0.8, 0.5)])
@@ -89,6 +90,7 @@ def test_twotone_figures(run_folder, lower_pct, upper_pct):
     assert figures["sig_pa"] == pytest.approx(signal, rel=1e-4)
     assert figures["noise_pa"] == pytest.approx(noise, rel=1e-6)
     assert figures["snr_db"] == pytest.approx(20 * np.log10(signal / noise), abs=1e-3)
+    assert figures["bias_noise_pct"] == pytest.approx(100 * 9 / (9 + 16 + 0.01), rel=1e-6)
 
 
 @pytest.mark.parametrize("difference_pct, sum_pct", [(0.3, 0.15), (0.15, 0.3)])
@@ -261,3 +263,10 @@ def test_post_fails_without_a_run_folder():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, "-m", "measure.twotone"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0 and done.stdout == ""
+
+
+def test_twotone_needs_the_noise_summary(run_folder):
+    write_twotone_run(run_folder, 0.5, 0.8)
+    (run_folder / "twotone_summary.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        twotone.measure()

@@ -4,7 +4,7 @@ import pytest
 from conftest import run_post, uneven_time, write_wrdata
 from measure import MeasureError, twotone_sweep
 
-LEVELS = {"010": 0.1, "020": 0.2, "030": 0.3, "047": 0.47, "060": 0.6, "080": 0.8, "100": 1.0, "120": 1.2}
+LEVELS = {"010": 0.1, "020": 0.2, "030": 0.3, "047": 0.47, "060": 0.6, "080": 0.8, "100": 1.0, "120": 1.2, "140": 1.4}
 NOISE_PA = 4e-13 * np.sqrt(49.5) / 1e6 * 1e12
 
 
@@ -56,7 +56,7 @@ def test_sweep_prints_every_level(tmp_path):
 
 
 def test_sweep_reads_the_files_of_its_own_levels(run_folder):
-    write_sweep_run(run_folder, {"010": 0.1, "020": 0.2, "030": 0.3, "047": 0.47, "060": 0.6, "080": 0.8, "100": 1.2, "120": 1.0})
+    write_sweep_run(run_folder, {"010": 0.1, "020": 0.2, "030": 0.3, "047": 0.47, "060": 0.6, "080": 0.8, "100": 1.2, "120": 1.0, "140": 1.4})
     figures = twotone_sweep.measure()
     assert figures["sig_m100_pa"] == pytest.approx(np.sqrt((336**2 + 312**2) / 2), rel=1e-4)
     assert figures["imd3_m120_pct"] == pytest.approx(products_pct(1.0)[0], rel=1e-4)
@@ -78,7 +78,7 @@ def test_sweep_fails_on_a_damaged_level(tmp_path, damage):
         record.write_text("\n".join(lines[:stop]) + "\n")
     done = run_post("measure.twotone_sweep", tmp_path)
     assert done.returncode != 0 and done.stdout == ""
-    assert "measurement failed: 1 of 8 levels failed; m = 0.80: " in done.stderr
+    assert "measurement failed: 1 of 9 levels failed; m = 0.80: " in done.stderr
     assert "m = 0.47" not in done.stderr
 
 
@@ -86,7 +86,7 @@ def test_sweep_names_every_failed_level(run_folder):
     write_sweep_run(run_folder)
     (run_folder / "twotone_sweep_tran_100.txt").unlink()
     (run_folder / "twotone_sweep_tran_120.txt").unlink()
-    with pytest.raises(MeasureError, match=r"2 of 8 levels failed; m = 1\.00: .*no such file; m = 1\.20: .*no such file"):
+    with pytest.raises(MeasureError, match=r"2 of 9 levels failed; m = 1\.00: .*no such file; m = 1\.20: .*no such file"):
         twotone_sweep.measure()
 
 

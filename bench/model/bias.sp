@@ -1,5 +1,6 @@
 RUTIN model parameters: RANGE mirror and K line ratios of the bias block
 .include ../../circuit/rutin_bias.spice
+.include ../../circuit/rutin_oneshot.spice
 
 .param vdd=1.8
 .param iref27=150p
@@ -21,28 +22,28 @@ xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
 * unit readers on each line, gates at vq and drains at the cells' levels:
 * n units cascoded at vcn into vdd/2, p units into n diodes as in the expanders
 vmid mid 0 {vdd/2}
-xln cn vq sln 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xln cn vq sln 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xlnc mid vcn cn 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 vln sln vbn 0
-xlk ck vq slk 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlk ck vq slk 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xlkc mid vcn ck 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 vlk slk vkn 0
 xlp bp vq slp vbp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 vlp vbp slp 0
-xlpd bp bp vbn 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlpd bp bp vbn 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xlq bq vq slq vkp sky130_fd_pr__pfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
 vlq vkp slq 0
-xlqd bq bq vkn 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=18.56 as=18.56 pd=65.16 ps=65.16
+xlqd bq bq vkn 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 
 * the rest of the filter's load on each line, as lumped units
-xlnb cnb vq vbn 0 sky130_fd_pr__nfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
+xlnb cnb vq vbn 0 sky130_fd_pr__nfet_01v8 w=464 l=4 ad=269.12 as=269.12 pd=929.16 ps=929.16
 xlnbc mid vcn cnb 0 sky130_fd_pr__nfet_01v8 w=232 l=2 ad=134.56 as=134.56 pd=465.16 ps=465.16
-xlkb ckb vq vkn 0 sky130_fd_pr__nfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
+xlkb ckb vq vkn 0 sky130_fd_pr__nfet_01v8 w=48 l=4 ad=27.84 as=27.84 pd=97.16 ps=97.16
 xlkbc mid vcn ckb 0 sky130_fd_pr__nfet_01v8 w=24 l=2 ad=13.92 as=13.92 pd=49.16 ps=49.16
 xlpb bpb vq vbp vbp sky130_fd_pr__pfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
-xlpbd bpb bpb vbn 0 sky130_fd_pr__nfet_01v8 w=928 l=1 ad=538.2 as=538.2 pd=1857 ps=1857
+xlpbd bpb bpb vbn 0 sky130_fd_pr__nfet_01v8 w=464 l=4 ad=269.12 as=269.12 pd=929.16 ps=929.16
 xlqb bqb vq vkp vkp sky130_fd_pr__pfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
-xlqbd bqb bqb vkn 0 sky130_fd_pr__nfet_01v8 w=96 l=1 ad=55.68 as=55.68 pd=193.2 ps=193.2
+xlqbd bqb bqb vkn 0 sky130_fd_pr__nfet_01v8 w=48 l=4 ad=27.84 as=27.84 pd=97.16 ps=97.16
 
 .control
 * a zero optran step turns the transient fallback off, so a failed operating point stops the run

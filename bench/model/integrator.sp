@@ -1,5 +1,6 @@
 RUTIN model parameters: integrator unity-gain frequency and leakage offset
 .include ../../circuit/rutin_bias.spice
+.include ../../circuit/rutin_oneshot.spice
 .include ../../circuit/rutin_compressor.spice
 .include ../../circuit/rutin_expander.spice
 .include ../../circuit/rutin_integrator.spice

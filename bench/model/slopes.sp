@@ -1,5 +1,6 @@
 RUTIN model parameters: unit laws of the compressor and an expander
 .include ../../circuit/rutin_bias.spice
+.include ../../circuit/rutin_oneshot.spice
 .include ../../circuit/rutin_compressor.spice
 .include ../../circuit/rutin_expander.spice
 

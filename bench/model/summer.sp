@@ -1,5 +1,6 @@
 RUTIN model parameters: weights of the summation block
 .include ../../circuit/rutin_bias.spice
+.include ../../circuit/rutin_oneshot.spice
 .include ../../circuit/rutin_compressor.spice
 .include ../../circuit/rutin_sp.spice
 .include ../../circuit/rutin_sn.spice

@@ -1,3 +1,7 @@
+.subckt standin_line_noise a b
+rline a b 1e13
+.ends standin_line_noise
+
 .subckt rutin_filter vdd vss iin iref range k2 k1 k0 ilp ihp ibp inotch iap
 * behavioural biquad for the benches' own tests, never a design view
 * a state v - vq carries its current as 0.1 mV per pA
@@ -39,6 +43,9 @@ bhpo vss ihp i = v(chp,vq)/{rstate}
 bbp vss ibp i = v(kw,vss)*v(cbp,vq)/{rstate}
 bnotch vss inotch i = (v(chp,vq) + v(clp,vq))/{rstate}
 bap vss iap i = (v(chp,vq) + v(clp,vq) - v(kw,vss)*v(cbp,vq))/{rstate}
+
+* a little line noise, under the instance name that the two-tone post reads
+xbias cbp vq standin_line_noise
 
 * 4.5 nA of quiescent supply current
 rsupply vdd vss 400Meg

@@ -10,7 +10,7 @@ The runs were these commands, from the project's root, on the netlists named:
 | mismatch | `signoff sim signoff/rutin.toml ac --corner tt --samples 20 -j 2 --out build/corners/mismatch` | extracted, schematic |
 | levels | `signoff sim build/corners/levels.toml twotone_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/corners/levels` | extracted, schematic |
 
-The run ended at 2026-12-23 03:58 UTC, and took 10.2 minutes on two cores.
+The run ended at 2026-12-23 11:01 UTC, and took 21.1 minutes on two cores.
 
 A run that stopped shows its first error in the Run column and the figures it printed before it stopped.
 
@@ -18,52 +18,52 @@ A run that stopped shows its first error in the Run column and the figures it pr
 
 | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 14.31 | 1.961 | 0.001431 | 9.536 | 1.944 | 0.0794 | -0.0119 | 0.1474 | ran |
-| ff | 1.62 | 70 | low | 12.9 | 1.936 | -0.4441 | 10.72 | 1.95 | 0.01722 | 0.3454 | 0.8485 | ran |
-| ff | 1.98 | 0 | low | 14.38 | 1.954 | 0.003627 | none | none | none | 0.01911 | 0.1978 | Error: The operating point could not be simulated successfully. |
-| ff | 1.98 | 70 | low | 12.95 | 1.927 | -0.4381 | 10.71 | 1.95 | 0.02126 | 0.3868 | 0.9205 | ran |
-| ss | 1.62 | 0 | high | 11.4 | 1.967 | -0.1003 | 9.708 | 1.941 | -0.03241 | -0.07112 | 0.067 | ran |
-| ss | 1.62 | 70 | high | 10.73 | 1.96 | -0.308 | 10.46 | 1.951 | -0.07308 | 0.2043 | 0.5807 | ran |
-| ss | 1.98 | 0 | high | 11.46 | 1.959 | -0.0983 | none | none | none | -0.03991 | 0.1198 | Error: The operating point could not be simulated successfully. |
-| ss | 1.98 | 70 | high | 10.78 | 1.949 | -0.3049 | 10.45 | 1.95 | -0.06946 | 0.2427 | 0.6552 | ran |
-| tt | 1.62 | 0 | typical | 12.73 | 1.964 | -0.05242 | 9.621 | 1.942 | 0.01971 | -0.04203 | 0.1058 | ran |
-| tt | 1.62 | 70 | typical | 11.79 | 1.95 | -0.3475 | 10.53 | 1.95 | -0.03015 | 0.2661 | 0.6915 | ran |
-| tt | 1.98 | 0 | typical | 12.79 | 1.956 | -0.05037 | none | none | none | -0.01101 | 0.1574 | Error: The operating point could not be simulated successfully. |
-| tt | 1.98 | 70 | typical | 11.84 | 1.94 | -0.3434 | 10.53 | 1.95 | -0.02637 | 0.3057 | 0.7648 | ran |
+| ff | 1.62 | 0 | low | 14.77 | 2.015 | 0.04867 | 9.504 | 1.998 | 0.144 | -0.02109 | -0.02857 | ran |
+| ff | 1.62 | 70 | low | 14.71 | 2.045 | -0.07937 | 9.816 | 2.017 | 0.1228 | -0.0002913 | 0.01932 | ran |
+| ff | 1.98 | 0 | low | 14.83 | 2.015 | 0.05175 | 9.503 | 1.998 | 0.1468 | -0.007238 | -0.01499 | ran |
+| ff | 1.98 | 70 | low | 14.76 | 2.045 | -0.07593 | 9.814 | 2.017 | 0.1256 | 0.01831 | 0.0379 | ran |
+| ss | 1.62 | 0 | high | 11.8 | 1.979 | -0.134 | 9.585 | 1.959 | -0.05089 | -0.02743 | -0.03152 | ran |
+| ss | 1.62 | 70 | high | 11.87 | 2.012 | -0.2027 | 9.796 | 1.978 | -0.06419 | -0.009917 | -0.005338 | ran |
+| ss | 1.98 | 0 | high | 11.85 | 1.979 | -0.131 | 9.583 | 1.959 | -0.04797 | -0.01272 | -0.0171 | ran |
+| ss | 1.98 | 70 | high | 11.91 | 2.012 | -0.1998 | none | none | none | 0.007704 | 0.01231 | Error: The operating point could not be simulated successfully. |
+| tt | 1.62 | 0 | typical | 13.15 | 1.995 | -0.05003 | 9.544 | 1.976 | 0.03861 | -0.02433 | -0.03017 | ran |
+| tt | 1.62 | 70 | typical | 13.18 | 2.027 | -0.1422 | 9.796 | 1.996 | 0.0219 | -0.00552 | 0.004568 | ran |
+| tt | 1.98 | 0 | typical | 13.21 | 1.995 | -0.047 | 9.543 | 1.976 | 0.04143 | -0.01005 | -0.01618 | ran |
+| tt | 1.98 | 70 | typical | 13.22 | 2.027 | -0.1392 | none | none | none | 0.01239 | 0.02248 | Error: The operating point could not be simulated successfully. |
 
 ## twotone, sweep run
 
 | Process | Supply (V) | Temp (C) | Passives | IMD3 (%) | IMD2 (%) | signal (pA rms) | noise (pA rms) | SNR (dB) | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 0.3029 | 0.9524 | 53.42 | 0.3238 | 44.35 | ran |
-| ff | 1.62 | 70 | low | 0.8426 | 0.8593 | 60.85 | 0.3498 | 44.81 | ran |
-| ff | 1.98 | 0 | low | 0.2877 | 0.9141 | 53.01 | 0.326 | 44.22 | ran |
-| ff | 1.98 | 70 | low | 0.8067 | 0.8418 | 60.59 | 0.3521 | 44.72 | ran |
-| ss | 1.62 | 0 | high | 0.7241 | 1.756 | 68.48 | 0.2994 | 47.19 | ran |
-| ss | 1.62 | 70 | high | 0.6817 | 1.213 | 64.46 | 0.3302 | 45.81 | ran |
-| ss | 1.98 | 0 | high | 0.7118 | 1.706 | 68.53 | 0.3014 | 47.13 | ran |
-| ss | 1.98 | 70 | high | 0.6594 | 1.185 | 64.75 | 0.3324 | 45.79 | ran |
-| tt | 1.62 | 0 | typical | 0.5729 | 1.389 | 64.55 | 0.311 | 46.34 | ran |
-| tt | 1.62 | 70 | typical | 0.7981 | 1.054 | 66.2 | 0.3403 | 45.78 | ran |
-| tt | 1.98 | 0 | typical | 0.5521 | 1.339 | 64.19 | 0.3131 | 46.24 | ran |
-| tt | 1.98 | 70 | typical | 0.778 | 1.028 | 66.15 | 0.3425 | 45.72 | ran |
+| ff | 1.62 | 0 | low | 0.4851 | 0.4736 | 107.6 | 0.2326 | 53.31 | ran |
+| ff | 1.62 | 70 | low | 0.2326 | 1.122 | 105.4 | 0.2661 | 51.96 | ran |
+| ff | 1.98 | 0 | low | 0.4757 | 0.4673 | 106.7 | 0.2335 | 53.2 | ran |
+| ff | 1.98 | 70 | low | 0.2266 | 1.119 | 104.8 | 0.2669 | 51.88 | ran |
+| ss | 1.62 | 0 | high | 0.6757 | 0.7086 | 145.9 | 0.214 | 56.67 | ran |
+| ss | 1.62 | 70 | high | 0.4283 | 1.048 | 143.9 | 0.2462 | 55.33 | ran |
+| ss | 1.98 | 0 | high | 0.6739 | 0.6977 | 145.7 | 0.2149 | 56.63 | ran |
+| ss | 1.98 | 70 | high | 0.4236 | 1.044 | 143.7 | 0.247 | 55.3 | ran |
+| tt | 1.62 | 0 | typical | 0.6564 | 0.58 | 132.7 | 0.2226 | 55.5 | ran |
+| tt | 1.62 | 70 | typical | 0.3651 | 1.072 | 129.6 | 0.2556 | 54.1 | ran |
+| tt | 1.98 | 0 | typical | 0.6484 | 0.5693 | 131.8 | 0.2236 | 55.41 | ran |
+| tt | 1.98 | 70 | typical | 0.3579 | 1.067 | 129 | 0.2563 | 54.03 | ran |
 
 ## twotone_r1, sweep run
 
 | Process | Supply (V) | Temp (C) | Passives | f0 ratio | f1 (Hz) | f2 (Hz) | IMD3 (%) | IMD2 (%) | noise (pA rms) | SNR (dB) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 9.536 | 105 | 115 | 0.6452 | 1.896 | 3.809 | 43.15 | ran |
-| ff | 1.62 | 70 | low | 10.72 | 120 | 130 | 0.5417 | 1.066 | 4.443 | 43.34 | ran |
-| ff | 1.98 | 0 | low | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
-| ff | 1.98 | 70 | low | 10.71 | 120 | 130 | 0.5315 | 1.054 | 4.465 | 43.26 | ran |
-| ss | 1.62 | 0 | high | 9.708 | 105 | 115 | 1.039 | 2.285 | 3.674 | 45.48 | ran |
-| ss | 1.62 | 70 | high | 10.46 | 115 | 125 | 0.6123 | 1.495 | 4.254 | 43.9 | ran |
-| ss | 1.98 | 0 | high | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
-| ss | 1.98 | 70 | high | 10.45 | 115 | 125 | 0.6116 | 1.488 | 4.275 | 43.89 | ran |
-| tt | 1.62 | 0 | typical | 9.621 | 105 | 115 | 0.9447 | 2.025 | 3.74 | 44.79 | ran |
-| tt | 1.62 | 70 | typical | 10.53 | 115 | 125 | 0.6274 | 1.296 | 4.343 | 43.98 | ran |
-| tt | 1.98 | 0 | typical | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
-| tt | 1.98 | 70 | typical | 10.53 | 115 | 125 | 0.6205 | 1.283 | 4.365 | 43.92 | ran |
+| ff | 1.62 | 0 | low | 9.504 | 105 | 115 | 1.404 | 1.983 | 2.236 | 54.05 | ran |
+| ff | 1.62 | 70 | low | 9.816 | 110 | 120 | 0.6114 | 0.1976 | 2.609 | 52.8 | ran |
+| ff | 1.98 | 0 | low | 9.503 | 105 | 115 | 1.385 | 2.001 | 2.245 | 53.95 | ran |
+| ff | 1.98 | 70 | low | 9.814 | 110 | 120 | 0.6034 | 0.1936 | 2.616 | 52.72 | ran |
+| ss | 1.62 | 0 | high | 9.585 | 105 | 115 | 1.409 | 1.225 | 2.073 | 57.05 | ran |
+| ss | 1.62 | 70 | high | 9.796 | 110 | 120 | 0.7152 | 0.3924 | 2.415 | 55.73 | ran |
+| ss | 1.98 | 0 | high | 9.583 | 105 | 115 | 1.393 | 1.244 | 2.082 | 57.01 | ran |
+| ss | 1.98 | 70 | high | 9.796 | 110 | 120 | 0.7089 | 0.386 | 2.422 | 55.7 | ran |
+| tt | 1.62 | 0 | typical | 9.544 | 105 | 115 | 1.606 | 1.554 | 2.148 | 56.07 | ran |
+| tt | 1.62 | 70 | typical | 9.796 | 110 | 120 | 0.7622 | 0.2904 | 2.504 | 54.81 | ran |
+| tt | 1.98 | 0 | typical | 9.543 | 105 | 115 | 1.6 | 1.573 | 2.157 | 55.99 | ran |
+| tt | 1.98 | 70 | typical | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
 
 ## Rows as signoff judged them, sweep run
 
@@ -73,16 +73,17 @@ A run that stopped shows its first error in the Run column and the figures it pr
 | f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 |  |  |  |  |  | not measured |
 | band-pass Q | at least 1.6, at most 2.4 |  |  |  |  |  | not measured |
 | band-pass gain at f0 | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| IMD3 at full scale, tones at 11 and 12 Hz | at most 1 | 0.84264 | % | ff_hot temp=70.0 vdd=1.62 | 0.28768 | 0.84264 | met on the schematic |
-| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) | at least 50 | 44.223 | dB | ff_hot temp=0.0 vdd=1.98 | 44.223 | 47.187 | missed on the schematic |
-| dynamic range at typical | at least 56 | 44.223 | dB | ff_hot temp=0.0 vdd=1.98 | 44.223 | 47.187 | missed on the schematic (stretch) |
+| IMD3 at full scale, tones at 11 and 12 Hz | at most 1 | 0.67568 | % | ss_cold temp=0.0 vdd=1.62 | 0.22664 | 0.67568 | met on the schematic |
+| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) | at least 50 | 51.878 | dB | ff_hot temp=70.0 vdd=1.98 | 51.878 | 56.673 | met on the schematic |
+| dynamic range at typical | at least 56 | 51.878 | dB | ff_hot temp=70.0 vdd=1.98 | 51.878 | 56.673 | missed on the schematic (stretch) |
 | band-pass integrator's offset from vq at the operating point | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
 | low-pass integrator's offset from vq at the operating point | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
 | Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 |  |  |  |  |  | not measured (stretch) |
 | Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 |  |  |  |  |  | not measured (stretch) |
 | Q at RANGE=1 | at least 1.6, at most 2.4 |  |  |  |  |  | not measured (stretch) |
 | band-pass gain at f0, RANGE=1 | at least -1, at most 1 |  | dB |  |  |  | not measured (stretch) |
-| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet | no limit | 1.3888 | % | tt temp=0.0 vdd=1.62 | 0.84179 | 1.7557 | measured on the schematic (stretch) |
+| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet | no limit | 0.58001 | % | tt temp=0.0 vdd=1.62 | 0.46728 | 1.1221 | measured on the schematic (stretch) |
+| the bias block's share of the output noise power, 0.5 to 50 Hz (.noise estimate) | at most 10 | 5.8591 | % | ss_cold temp=0.0 vdd=1.62 | 5.5409 | 5.8591 | met on the schematic (stretch) |
 | IMD3 at RANGE=1, tones and level scaled with f0 and I0 | at most 1 |  | % |  |  |  | not measured (stretch) |
 | SNR at RANGE=1 over the scaled band (noise estimated by .noise) | at least 50 |  | dB |  |  |  | not measured (stretch) |
 
@@ -90,59 +91,63 @@ A run that stopped shows its first error in the Run column and the figures it pr
 
 | Sample | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nominal | tt | 1.8 | 27 | typical | 12.7 | 1.96 | -0.0889 | 9.778 | 1.948 | 0.01342 | 0.004899 | 0.196 | ran |
-| 1 | tt | 1.8 | 27 | typical | 12.52 | 2.059 | -0.09713 | 9.968 | 2.053 | -0.006498 | 1.22 | 1.435 | ran |
-| 2 | tt | 1.8 | 27 | typical | 12.53 | 1.869 | -0.1452 | 9.792 | 1.872 | -0.04467 | -0.1083 | 0.8316 | ran |
-| 3 | tt | 1.8 | 27 | typical | 11.19 | 1.719 | -0.1563 | 9.894 | 1.72 | -0.05128 | -0.552 | 0.5235 | ran |
-| 4 | tt | 1.8 | 27 | typical | 13.18 | 1.988 | -0.2785 | 9.542 | 1.974 | -0.1666 | 0.411 | -2.994 | ran |
-| 5 | tt | 1.8 | 27 | typical | 13.26 | 1.955 | -0.4245 | 9.661 | 1.944 | -0.2897 | 0.6062 | 2.271 | ran |
-| 6 | tt | 1.8 | 27 | typical | 12.45 | 2.003 | 0.3302 | 9.769 | 1.983 | 0.4184 | 0.4084 | -2.155 | ran |
-| 7 | tt | 1.8 | 27 | typical | 12.16 | 1.959 | -0.2763 | 9.889 | 1.941 | -0.1385 | -4.723 | 3.615 | ran |
-| 8 | tt | 1.8 | 27 | typical | 12.05 | 1.917 | -0.7246 | 9.713 | 1.906 | -0.5652 | -1.219 | 0.6837 | ran |
-| 9 | tt | 1.8 | 27 | typical | 11.96 | 1.92 | -0.2077 | 9.854 | 1.912 | -0.1251 | -0.4663 | -1.587 | ran |
-| 10 | tt | 1.8 | 27 | typical | 11.43 | 1.808 | 0.2954 | 9.92 | 1.817 | 0.3539 | -0.1815 | -0.2013 | ran |
-| 11 | tt | 1.8 | 27 | typical | 13.09 | 2.272 | 0.002987 | 9.95 | 2.242 | 0.1322 | 0.6647 | 0.1937 | ran |
-| 12 | tt | 1.8 | 27 | typical | 12.57 | 1.942 | -0.2119 | 9.801 | 1.928 | -0.1453 | 1.623 | 0.7915 | ran |
-| 13 | tt | 1.8 | 27 | typical | 12.87 | 1.946 | -0.2073 | 9.608 | 1.918 | -0.1143 | -0.2416 | 6.768 | ran |
-| 14 | tt | 1.8 | 27 | typical | 12.73 | 2.022 | 0.02342 | 9.596 | 2.014 | 0.0838 | -4.44 | -2.975 | ran |
-| 15 | tt | 1.8 | 27 | typical | 15.1 | 1.972 | -0.2759 | 9.587 | 1.977 | -0.1794 | 1.205 | 2.366 | ran |
-| 16 | tt | 1.8 | 27 | typical | 11.62 | 2.143 | -0.1215 | 9.843 | 2.108 | -0.007747 | -2.189 | -1.211 | ran |
-| 17 | tt | 1.8 | 27 | typical | 13.11 | 2.019 | -0.118 | 9.785 | 2.018 | -0.005055 | -2.601 | 5.083 | ran |
-| 18 | tt | 1.8 | 27 | typical | 12.32 | 1.79 | -0.1694 | 9.787 | 1.801 | -0.09613 | 1.969 | 0.3593 | ran |
-| 19 | tt | 1.8 | 27 | typical | 13.13 | 2.098 | -0.08076 | 9.822 | 2.077 | 0.0197 | 2.589 | 0.4809 | ran |
-| 20 | tt | 1.8 | 27 | typical | 13.38 | 2.01 | -0.1997 | 9.697 | 2.003 | -0.1076 | 1.077 | -0.1919 | ran |
+| nominal | tt | 1.8 | 27 | typical | 13.21 | 1.998 | -0.06365 | 9.667 | 1.986 | 0.0398 | -0.00962 | -0.006833 | ran |
+| 1 | tt | 1.8 | 27 | typical | 12.71 | 2.119 | -0.005968 | 9.77 | 2.101 | 0.09465 | 1.733 | 0.08174 | ran |
+| 2 | tt | 1.8 | 27 | typical | 13.21 | 1.928 | -0.2678 | 9.663 | 1.914 | -0.1751 | -0.1928 | 0.4407 | ran |
+| 3 | tt | 1.8 | 27 | typical | 13.47 | 2.196 | 0.312 | 9.668 | 2.157 | 0.3994 | -0.9465 | 0.9033 | ran |
+| 4 | tt | 1.8 | 27 | typical | 14.05 | 2.036 | -0.03634 | 9.563 | 2.021 | 0.07018 | -1.193 | 0.08118 | ran |
+| 5 | tt | 1.8 | 27 | typical | 13.77 | 1.999 | 0.5773 | 9.571 | 1.991 | 0.6311 | 1.762 | 1.366 | ran |
+| 6 | tt | 1.8 | 27 | typical | 12.58 | 1.962 | -0.593 | 9.713 | 1.948 | -0.4342 | 0.8457 | -1.193 | ran |
+| 7 | tt | 1.8 | 27 | typical | 12.47 | 1.954 | -0.07498 | 9.798 | 1.945 | 0.02223 | -0.6468 | -1.292 | ran |
+| 8 | tt | 1.8 | 27 | typical | 13.78 | 2.023 | 0.3257 | 9.581 | 2.015 | 0.4161 | 0.2909 | 3.659 | ran |
+| 9 | tt | 1.8 | 27 | typical | 12.91 | 1.969 | 0.1739 | 9.735 | 1.968 | 0.2638 | 2.754 | 3.398 | ran |
+| 10 | tt | 1.8 | 27 | typical | 13.87 | 1.844 | 0.2132 | 9.676 | 1.851 | 0.2928 | 1.693 | 1.461 | ran |
+| 11 | tt | 1.8 | 27 | typical | 13.2 | 1.993 | -0.226 | 9.796 | 1.973 | -0.09479 | 1.172 | -0.3483 | ran |
+| 12 | tt | 1.8 | 27 | typical | 13.42 | 1.906 | -0.08276 | 9.654 | 1.9 | 0.04156 | -0.8544 | 3.531 | ran |
+| 13 | tt | 1.8 | 27 | typical | 12.85 | 1.865 | -0.5015 | 9.613 | 1.871 | -0.3858 | -0.7058 | -0.0783 | ran |
+| 14 | tt | 1.8 | 27 | typical | 13.5 | 2.118 | -0.1494 | 9.587 | 2.096 | 0.001943 | 2.432 | -1.934 | ran |
+| 15 | tt | 1.8 | 27 | typical | 13.56 | 1.95 | -0.3551 | 9.623 | 1.945 | -0.2276 | -0.2295 | 1.365 | ran |
+| 16 | tt | 1.8 | 27 | typical | 12.66 | 1.804 | -0.2798 | 9.775 | 1.82 | -0.1622 | 1.524 | 1.128 | ran |
+| 17 | tt | 1.8 | 27 | typical | 12.73 | 1.973 | 0.3321 | 9.7 | 1.971 | 0.4245 | 2.061 | 2.139 | ran |
+| 18 | tt | 1.8 | 27 | typical | 12.74 | 2.123 | -0.09952 | 9.639 | 2.102 | -0.01117 | -0.8551 | -3.202 | ran |
+| 19 | tt | 1.8 | 27 | typical | 12.7 | 1.972 | -0.289 | 9.709 | 1.957 | -0.1504 | 3.538 | -5.085 | ran |
+| 20 | tt | 1.8 | 27 | typical | 13.22 | 2.149 | 0.01632 | 9.667 | 2.127 | 0.1637 | 0.6899 | 1.369 | ran |
 
 Spread over the ac mismatch samples:
 
 | Figure | Samples | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|---|
-| f0_hz | 20 | 11.19 | 15.1 | 12.63 | 0.853 |
-| q | 20 | 1.719 | 2.272 | 1.97 | 0.124 |
-| gain_db | 20 | -0.7246 | 0.3302 | -0.1521 | 0.225 |
-| f0_ratio | 20 | 9.542 | 9.968 | 9.774 | 0.126 |
-| q_r1 | 20 | 1.72 | 2.242 | 1.96 | 0.115 |
-| gain_r1_db | 20 | -0.5652 | 0.4184 | -0.05176 | 0.209 |
-| offset_bp_mv | 20 | -4.723 | 2.589 | -0.2475 | 1.96 |
-| offset_lp_mv | 20 | -2.994 | 6.768 | 0.7044 | 2.48 |
+| f0_hz | 20 | 12.47 | 14.05 | 13.17 | 0.487 |
+| q | 20 | 1.804 | 2.196 | 1.994 | 0.105 |
+| gain_db | 20 | -0.593 | 0.5773 | -0.05052 | 0.302 |
+| f0_ratio | 20 | 9.563 | 9.798 | 9.675 | 0.074 |
+| q_r1 | 20 | 1.82 | 2.157 | 1.984 | 0.094 |
+| gain_r1_db | 20 | -0.4342 | 0.6311 | 0.05904 | 0.283 |
+| offset_bp_mv | 20 | -1.193 | 3.538 | 0.7436 | 1.41 |
+| offset_lp_mv | 20 | -5.085 | 3.659 | 0.3895 | 2.2 |
 
 ## Rows as signoff judged them, mismatch run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 12.703 | Hz | tt | 12.703 | 12.703 | met on the schematic |
-| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.7782 |  | tt | 9.7782 | 9.7782 | met on the schematic |
-| band-pass Q | at least 1.6, at most 2.4 | 1.9597 |  | tt | 1.9597 | 1.9597 | met on the schematic |
-| band-pass gain at f0 | at least -1, at most 1 | -0.088901 | dB | tt | -0.088901 | -0.088901 | met on the schematic |
-| band-pass f0 over mismatch | at least 9.1, at most 16.9 | 15.105 | Hz | tt sample 15 | 11.191 | 15.105 | met on the schematic |
-| RANGE ratio over mismatch | at least 9, at most 11 | 9.5418 |  | tt sample 4 | 9.5418 | 9.9681 | met on the schematic |
-| Q over mismatch | at least 1.6, at most 2.4 | 1.7186 |  | tt sample 3 | 1.7186 | 2.2721 | met on the schematic |
-| band-pass gain at f0 over mismatch | at least -1, at most 1 | -0.72458 | dB | tt sample 8 | -0.72458 | 0.33022 | met on the schematic |
-| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.0048992 | mV | tt | 0.0048992 | 0.0048992 | met on the schematic (stretch) |
-| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.19596 | mV | tt | 0.19596 | 0.19596 | met on the schematic (stretch) |
-| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 2.9887 |  | tt | 2.9887 | 2.9887 | met on the schematic (stretch) |
-| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1665 |  | tt | 1.1665 | 1.1665 | met on the schematic (stretch) |
-| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9478 |  | tt | 1.9478 | 1.9478 | met on the schematic (stretch) |
-| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.013423 | dB | tt | 0.013423 | 0.013423 | met on the schematic (stretch) |
+| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 13.21 | Hz | tt | 13.21 | 13.21 | met on the schematic |
+| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.6672 |  | tt | 9.6672 | 9.6672 | met on the schematic |
+| band-pass Q | at least 1.6, at most 2.4 | 1.9976 |  | tt | 1.9976 | 1.9976 | met on the schematic |
+| band-pass gain at f0 | at least -1, at most 1 | -0.063652 | dB | tt | -0.063652 | -0.063652 | met on the schematic |
+| band-pass f0 over mismatch | at least 9.1, at most 16.9 | 14.051 | Hz | tt sample 4 | 12.472 | 14.051 | met on the schematic |
+| RANGE ratio over mismatch | at least 9, at most 11 | 9.5627 |  | tt sample 4 | 9.5627 | 9.798 | met on the schematic |
+| Q over mismatch | at least 1.6, at most 2.4 | 2.1959 |  | tt sample 3 | 1.8041 | 2.1959 | met on the schematic |
+| band-pass gain at f0 over mismatch | at least -1, at most 1 | -0.59297 | dB | tt sample 6 | -0.59297 | 0.5773 | met on the schematic |
+| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.0096195 | mV | tt | -0.0096195 | -0.0096195 | met on the schematic (stretch) |
+| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.0068334 | mV | tt | -0.0068334 | -0.0068334 | met on the schematic (stretch) |
+| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.1307 |  | tt | 3.1307 | 3.1307 | met on the schematic (stretch) |
+| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1588 |  | tt | 1.1588 | 1.1588 | met on the schematic (stretch) |
+| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9858 |  | tt | 1.9858 | 1.9858 | met on the schematic (stretch) |
+| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.039804 | dB | tt | 0.039804 | 0.039804 | met on the schematic (stretch) |
+| sigma(f0)/f0 over mismatch | at most 0.02 | 0.036968 |  | tt, sigma/mean of 20 samples | 0.036968 | 0.036968 | missed on the schematic (stretch) |
+| sigma(Q)/Q over mismatch | at most 0.03 | 0.052492 |  | tt, sigma/mean of 20 samples | 0.052492 | 0.052492 | missed on the schematic (stretch) |
+| sigma of the band-pass gain over mismatch | at most 0.2 | 0.3019 | dB | tt, sigma of 20 samples | 0.3019 | 0.3019 | missed on the schematic (stretch) |
+| sigma(f0 ratio)/f0 ratio over mismatch | at most 0.02 | 0.0076516 |  | tt, sigma/mean of 20 samples | 0.0076516 | 0.0076516 | met on the schematic (stretch) |
 
 ## twotone_sweep, levels run
 
@@ -150,14 +155,15 @@ The level m is the two-tone signal's rms over I0, the PTAT reference at the run'
 
 | m | IMD3 (%), ff_hot | IMD2 (%), ff_hot | SNR (dB), ff_hot | IMD3 (%), ss_cold | IMD2 (%), ss_cold | SNR (dB), ss_cold | IMD3 (%), tt | IMD2 (%), tt | SNR (dB), tt |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.10 | 0.04869 | 0.2243 | 32.45 | 0.0381 | 0.3675 | 32.95 | 0.02804 | 0.2816 | 32.41 |
-| 0.20 | 0.1949 | 0.4406 | 38.48 | 0.1455 | 0.7281 | 38.98 | 0.1075 | 0.5574 | 38.44 |
-| 0.30 | 0.438 | 0.6425 | 42.02 | 0.305 | 1.076 | 42.51 | 0.2277 | 0.8227 | 41.97 |
-| 0.47 | 1.064 | 0.9468 | 45.96 | 0.6368 | 1.626 | 46.43 | 0.4874 | 1.242 | 45.89 |
-| 0.60 | 1.706 | 1.149 | 48.11 | 0.8995 | 2.008 | 48.56 | 0.7047 | 1.532 | 48.02 |
-| 0.80 | 2.918 | 1.42 | 50.68 | 1.27 | 2.527 | 51.07 | 1.033 | 1.93 | 50.54 |
-| 1.00 | 4.337 | 1.653 | 52.68 | 1.58 | 2.974 | 53.02 | 1.333 | 2.272 | 52.5 |
-| 1.20 | 5.894 | 1.857 | 54.31 | 1.832 | 3.362 | 54.6 | 1.598 | 2.57 | 54.1 |
+| 0.10 | 0.007151 | 0.1795 | 33 | 0.01876 | 0.1037 | 35.8 | 0.01439 | 0.1388 | 34.81 |
+| 0.20 | 0.02631 | 0.3513 | 39.03 | 0.07026 | 0.2019 | 41.82 | 0.05424 | 0.2701 | 40.84 |
+| 0.30 | 0.05328 | 0.5109 | 42.55 | 0.1444 | 0.2909 | 45.35 | 0.1115 | 0.3894 | 44.37 |
+| 0.47 | 0.1063 | 0.7445 | 46.46 | 0.2893 | 0.418 | 49.27 | 0.224 | 0.5579 | 48.29 |
+| 0.60 | 0.1454 | 0.8901 | 48.59 | 0.3955 | 0.497 | 51.4 | 0.3071 | 0.6594 | 50.42 |
+| 0.80 | 0.2036 | 1.066 | 51.1 | 0.5327 | 0.5956 | 53.91 | 0.4166 | 0.779 | 52.94 |
+| 1.00 | 0.2695 | 1.196 | 53.05 | 0.6357 | 0.6747 | 55.85 | 0.5024 | 0.8671 | 54.89 |
+| 1.20 | 0.3521 | 1.294 | 54.64 | 0.7158 | 0.7405 | 57.44 | 0.5683 | 0.9342 | 56.48 |
+| 1.40 | 0.4525 | 1.37 | 55.99 | 0.8139 | 0.7963 | 58.77 | 0.6187 | 0.9871 | 57.83 |
 
 ## Rows as signoff judged them, levels run
 

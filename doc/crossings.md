@@ -9,7 +9,7 @@ The runs were these commands, from the project's root, on the netlists named:
 | filter | `signoff sim build/crossings/rutin.toml bias loopstep ac --corner ss_cold,ff_low_supply,ss_passives_low,ff_passives_high --samples 0 -j 2 --out build/crossings/filter` | extracted, schematic |
 | integrator | `signoff sim build/crossings/integrator.toml integrator --corner ss_cold,ff_low_supply,ss_passives_low,ff_passives_high --samples 0 -j 2 --out build/crossings/integrator` | extracted |
 
-The run ended at 2026-12-23 02:59 UTC, and took 0.6 minutes on two cores.
+The run ended at 2026-12-23 12:17 UTC, and took 2.2 minutes on two cores.
 
 A run that stopped shows its first error in the Run column and the figures it printed before it stopped.
 
@@ -17,65 +17,65 @@ A run that stopped shows its first error in the Run column and the figures it pr
 
 | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 12.9 | 1.936 | -0.4441 | 10.72 | 1.95 | 0.01722 | 0.3454 | 0.8485 | ran |
-| ff | 1.98 | 70 | high | 10.3 | 1.9 | -0.5696 | 10.71 | 1.92 | -0.1238 | 0.3868 | 0.9205 | ran |
-| ss | 1.62 | 0 | high | 11.4 | 1.967 | -0.1003 | 9.708 | 1.941 | -0.03241 | -0.07112 | 0.067 | ran |
-| ss | 1.62 | 0 | low | 14.34 | 2 | 0.05299 | 9.707 | 1.973 | 0.118 | -0.07112 | 0.067 | ran |
+| ff | 1.62 | 70 | low | 14.71 | 2.045 | -0.07937 | 9.816 | 2.017 | 0.1228 | -0.0002928 | 0.01932 | ran |
+| ff | 1.98 | 70 | high | 11.74 | 2.003 | -0.2686 | 9.815 | 1.973 | -0.08038 | 0.01832 | 0.03789 | ran |
+| ss | 1.62 | 0 | high | 11.8 | 1.979 | -0.134 | 9.585 | 1.959 | -0.05091 | -0.02743 | -0.03152 | ran |
+| ss | 1.62 | 0 | low | 14.84 | 2.021 | 0.06517 | 9.583 | 2.002 | 0.1553 | -0.02743 | -0.03152 | ran |
 
 ## bias, filter run
 
 | Process | Supply (V) | Temp (C) | Passives | vq (V) | I0 ratio | vdd - vbp, RANGE=1 (V) | pre (ms) | vbn ring (%) | vbp ring (%) | vkn ring (%) | vkp ring (%) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 0.3318 | 10.48 | 0.6414 | 22.77 | 0.7116 | -0.001735 | 7.562 | 9.439 | ran |
-| ff | 1.98 | 70 | high | 0.3322 | 10.48 | 1.001 | 34.06 | 0 | -0.003397 | 3.47 | 5.052 | ran |
-| ss | 1.62 | 0 | high | 0.4362 | 10.08 | 0.38 | 38.09 | -0.00492 | -0.02078 | 4.493 | 2.19 | ran |
-| ss | 1.62 | 0 | low | 0.4362 | 10.08 | 0.38 | 31.11 | 1.087 | 0 | 8.534 | 6.485 | ran |
+| ff | 1.62 | 70 | low | 0.3358 | 9.848 | 0.6375 | 26.34 | 0.2338 | -0.002304 | 0.4312 | 10.71 | ran |
+| ff | 1.98 | 70 | high | 0.3361 | 9.848 | 0.9969 | 36.86 | 0 | 0 | -0.001672 | 4.322 | ran |
+| ss | 1.62 | 0 | high | 0.4379 | 10.03 | 0.3777 | 46.18 | 2.61 | 0 | 0.4801 | 3.96 | ran |
+| ss | 1.62 | 0 | low | 0.4379 | 10.03 | 0.3777 | 40.65 | 91.12 | -0.04141 | 83.43 | 3.865 | ran |
 
 ## loopstep, filter run
 
 | Process | Supply (V) | Temp (C) | Passives | compressor, 0.05 pF (%) | compressor, 10 pF (%) | summer, 0.05 pF (%) | summer, 10 pF (%) | Run |
 |---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 9.595 | 3.245 | 8.351 | 2.927 | ran |
-| ff | 1.98 | 70 | high | 9.895 | 4.102 | 9.042 | 3.789 | ran |
-| ss | 1.62 | 0 | high | 10.65 | 4.348 | 9.055 | 3.963 | ran |
-| ss | 1.62 | 0 | low | 10.26 | 3.403 | 8.303 | 3.003 | ran |
+| ff | 1.62 | 70 | low | 3.96 | 0.4984 | 3.157 | 0.425 | ran |
+| ff | 1.98 | 70 | high | 4.061 | 0.8111 | 3.47 | 0.7167 | ran |
+| ss | 1.62 | 0 | high | 4.057 | 0.777 | 3.466 | 0.6816 | ran |
+| ss | 1.62 | 0 | low | 3.94 | 0.458 | 3.141 | 0.3895 | ran |
 
 ## Rows as signoff judged them, filter run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 10.3 | Hz | ff_passives_high | 10.3 | 14.342 | met on the schematic |
-| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 10.722 |  | ff_low_supply | 9.7072 | 10.722 | met on the schematic |
-| band-pass Q | at least 1.6, at most 2.4 | 1.9001 |  | ff_passives_high | 1.9001 | 1.9995 | met on the schematic |
-| band-pass gain at f0 | at least -1, at most 1 | -0.56956 | dB | ff_passives_high | -0.56956 | 0.052991 | met on the schematic |
-| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.38676 | mV | ff_passives_high | -0.071124 | 0.38676 | met on the schematic (stretch) |
-| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.92051 | mV | ff_passives_high | 0.067005 | 0.92051 | met on the schematic (stretch) |
-| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 2.8499 |  | ff_passives_high | 2.8499 | 3.0805 | met on the schematic (stretch) |
-| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1448 |  | ff_passives_high | 1.1448 | 1.1809 | met on the schematic (stretch) |
-| compressor node step overshoot, 0.05 pF source | at most 15 | 10.652 | % | ss_cold | 9.5946 | 10.652 | met on the schematic (stretch) |
-| compressor node step overshoot, 10 pF source | at most 15 | 4.3483 | % | ss_cold | 3.245 | 4.3483 | met on the schematic (stretch) |
-| summer node step overshoot, 0.05 pF source | at most 15 | 9.0548 | % | ss_cold | 8.3032 | 9.0548 | met on the schematic (stretch) |
-| summer node step overshoot, 10 pF source | at most 15 | 3.9631 | % | ss_cold | 2.9269 | 3.9631 | met on the schematic (stretch) |
-| pre falls after the bias lines settle and the integrators charge, within the start-up budget | at least 15, at most 60 | 22.768 | ms | ff_low_supply | 22.768 | 38.093 | met on the schematic (stretch) |
-| vdd - vbp at RANGE=1 | at least 0.2 | 0.37998 | V | ss_cold | 0.37998 | 1.0008 | met on the schematic (stretch) |
-| vbn follower rebound after a load step | at most 20 | 1.0871 | % | ss_passives_low | -0.00492 | 1.0871 | met on the schematic (stretch) |
-| vbp follower rebound after a load step | at most 20 | 0 | % | ss_passives_low | -0.020777 | 0 | met on the schematic (stretch) |
-| vkn follower rebound after a load step | at most 20 | 8.5335 | % | ss_passives_low | 3.4701 | 8.5335 | met on the schematic (stretch) |
-| vkp follower rebound after a load step | at most 20 | 9.4386 | % | ff_low_supply | 2.1898 | 9.4386 | met on the schematic (stretch) |
-| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9205 |  | ff_passives_high | 1.9205 | 1.9726 | met on the schematic (stretch) |
-| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | -0.12381 | dB | ff_passives_high | -0.12381 | 0.11798 | met on the schematic (stretch) |
+| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 14.835 | Hz | ss_passives_low | 11.738 | 14.835 | met on the schematic |
+| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.5831 |  | ss_passives_low | 9.5831 | 9.8158 | met on the schematic |
+| band-pass Q | at least 1.6, at most 2.4 | 2.045 |  | ff_low_supply | 1.9788 | 2.045 | met on the schematic |
+| band-pass gain at f0 | at least -1, at most 1 | -0.26858 | dB | ff_passives_high | -0.26858 | 0.065173 | met on the schematic |
+| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.027432 | mV | ss_cold | -0.027432 | 0.018323 | met on the schematic (stretch) |
+| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.037894 | mV | ff_passives_high | -0.031522 | 0.037894 | met on the schematic (stretch) |
+| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.2764 |  | ff_low_supply | 3.0836 | 3.2764 | met on the schematic (stretch) |
+| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1536 |  | ss_cold | 1.1536 | 1.167 | met on the schematic (stretch) |
+| compressor node step overshoot, 0.05 pF source | at most 15 | 4.0612 | % | ff_passives_high | 3.9401 | 4.0612 | met on the schematic (stretch) |
+| compressor node step overshoot, 10 pF source | at most 15 | 0.81109 | % | ff_passives_high | 0.45804 | 0.81109 | met on the schematic (stretch) |
+| summer node step overshoot, 0.05 pF source | at most 15 | 3.4696 | % | ff_passives_high | 3.1414 | 3.4696 | met on the schematic (stretch) |
+| summer node step overshoot, 10 pF source | at most 15 | 0.71669 | % | ff_passives_high | 0.38949 | 0.71669 | met on the schematic (stretch) |
+| pre falls after the bias lines settle and the integrators charge, within the start-up budget | at least 15, at most 60 | 26.337 | ms | ff_low_supply | 26.337 | 46.176 | met on the schematic (stretch) |
+| vdd - vbp at RANGE=1 | at least 0.2 | 0.37767 | V | ss_cold | 0.37767 | 0.99693 | met on the schematic (stretch) |
+| vbn follower rebound after a load step | at most 20 | 91.121 | % | ss_passives_low | 0 | 91.121 | missed on the schematic (stretch) |
+| vbp follower rebound after a load step | at most 20 | 0 | % | ss_cold | -0.041415 | 0 | met on the schematic (stretch) |
+| vkn follower rebound after a load step | at most 20 | 83.425 | % | ss_passives_low | -0.0016725 | 83.425 | missed on the schematic (stretch) |
+| vkp follower rebound after a load step | at most 20 | 10.714 | % | ff_low_supply | 3.8646 | 10.714 | met on the schematic (stretch) |
+| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9586 |  | ss_cold | 1.9586 | 2.0173 | met on the schematic (stretch) |
+| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.15531 | dB | ss_passives_low | -0.080378 | 0.15531 | met on the schematic (stretch) |
 
 ## integrator, integrator run
 
 | Process | Supply (V) | Temp (C) | Passives | fu_hz | Run |
 |---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 13.42 | ran |
-| ff | 1.98 | 70 | high | 10.72 | ran |
-| ss | 1.62 | 0 | high | 11.55 | ran |
-| ss | 1.62 | 0 | low | 14.53 | ran |
+| ff | 1.62 | 70 | low | 14.79 | ran |
+| ff | 1.98 | 70 | high | 11.8 | ran |
+| ss | 1.62 | 0 | high | 11.79 | ran |
+| ss | 1.62 | 0 | low | 14.83 | ran |
 
 ## Rows as signoff judged them, integrator run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| unity-gain frequency of the extracted integrator, which sets the band-pass f0 | at least 9.1, at most 16.9 | 10.722 | Hz | ff_passives_high | 10.722 | 14.53 | met |
+| unity-gain frequency of the extracted integrator, which sets the band-pass f0 | at least 9.1, at most 16.9 | 14.826 | Hz | ss_passives_low | 11.793 | 14.826 | met |

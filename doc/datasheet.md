@@ -24,78 +24,98 @@ RUTIN is a class-AB sinh-domain universal biquad on SKY130 for the EEG channel o
 | iref | current input, drawn from vdd | 58 to 400 pA at 27 C | PTAT reference, 150 pA at 27 C for 13 Hz |
 | range | static CMOS level | 0 or vdd | 0: I0 = iref, 1: I0 = 10 iref |
 | k2 k1 k0 | static CMOS level | 0 or vdd | K = (k+1)/6, code 2 gives Q = 2 |
-| ilp ihp ibp inotch iap | current outputs | 0.44 to 1.51 V | into a next stage held near vdd/2 |
+| ilp ihp ibp inotch iap | current outputs | 0.41 to 1.51 V | into a next stage held near vdd/2 |
 
 The output range is where the low-pass output stays within 1% of its current at vdd/2 with a dc input of I0, the narrowest over ff_hot, ss_cold, tt (bench/compliance.sp, transistors with the extracted integrator). Every output has the same cascoded expander.
 
 ## Supply, reference and full scale
 
-The supply is 1.62 to 1.98 V, and the bias block and the reference mirror are included in the power row. iref is a PTAT current drawn from vdd. The pole frequency follows f0 = I0/(pi C UT), and I0 and UT both follow absolute temperature, so f0 keeps its value over temperature and scales with iref (curve below). RANGE=1 multiplies I0 by ten on the same capacitors.
+The supply is 1.62 to 1.98 V, and the bias block and the reference mirror are included in the power row. iref is a PTAT current drawn from vdd. The pole frequency follows f0 = I0/(pi C UT), where UT = n kT/q is the units' subthreshold slope voltage, n being the slope factor. I0 and UT both follow absolute temperature, so f0 keeps its value over temperature and scales with iref (curve below). RANGE=1 multiplies I0 by ten on the same capacitors.
 
-Full scale is declared once, as 70 pA rms for the two tones together (each tone at 70 pA peak), at RANGE=0. The two-tone rows are taken there.
+Full scale is declared once, as 150 pA rms for the two tones together (each tone at 150 pA peak), at RANGE=0. The two-tone rows are taken there.
 
 ## Performance
 
-The rows come from `signoff run signoff/rutin.toml` (ended 2026-12-23 05:08 UTC) and `signoff run signoff/integrator.toml` (ended 2026-12-23 05:08 UTC), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low), with 20 fixed-seed mismatch samples at tt for the mismatch rows. Worst and range are over the corners, or over the samples for the mismatch rows. Rows marked stretch gate nothing and are stated as measured, the second-order products (imd2) among them.
+The rows come from `signoff run signoff/rutin.toml` (ended 2026-12-23 12:49 UTC) and `signoff run signoff/integrator.toml` (ended 2026-12-23 12:54 UTC), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low), with 20 fixed-seed mismatch samples at tt for the mismatch rows. Worst and range are over the corners, or over the samples for the mismatch rows. Rows marked stretch gate nothing and are stated as measured, the second-order products (imd2) among them.
 
 | Row | Limit | Worst | Where | Range | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, with the extracted integrator (f0) | at least 9.1, at most 16.9 | 11.402 Hz | ss_cold | 11.402 to 12.953 Hz | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| f0 at RANGE=1 over f0 at RANGE=0 (range_ratio) | at least 9, at most 11 | 10.714 | ff_hot | 9.7076 to 10.714 | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| band-pass Q (q) | at least 1.6, at most 2.4 | 1.9268 | ff_hot | 1.9268 to 1.967 | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| band-pass gain at f0 (gain) | at least -1, at most 1 | -0.43809 dB | ff_hot | -0.43809 to -0.088901 dB | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| IMD3 at full scale, tones at 11 and 12 Hz (imd3) | at most 1 | 0.80666 % | ff_hot | 0.48192 to 0.80666 % | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) (snr) | at least 50 | 44.715 dB | ff_hot | 44.715 to 47.187 dB | extracted integrator, other blocks schematic | sign-off, rutin | missed |
-| supply power at idle, bias mirror and reference included (power) | at most 50 | 20.607 nW | tt |  | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| model f0 against the transistors, same corner (model_f0) | at most 5 | 2.0817 % | ff_hot | 1.0171 to 2.0817 % | model, against the whole filter with the extracted integrator | sign-off, rutin | met |
+| band-pass f0, with the extracted integrator (f0) | at least 9.1, at most 16.9 | 14.756 Hz | ff_hot | 11.799 to 14.756 Hz | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| f0 at RANGE=1 over f0 at RANGE=0 (range_ratio) | at least 9, at most 11 | 9.5847 | ss_cold | 9.5847 to 9.8145 | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| band-pass Q (q) | at least 1.6, at most 2.4 | 2.0448 | ff_hot | 1.9788 to 2.0448 | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| band-pass gain at f0 (gain) | at least -1, at most 1 | -0.13398 dB | ss_cold | -0.13398 to -0.063638 dB | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| IMD3 at full scale, tones at 11 and 12 Hz (imd3) | at most 1 | 0.67566 % | ss_cold | 0.22664 to 0.67566 % | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) (snr) | at least 50 | 51.878 dB | ff_hot | 51.878 to 56.673 dB | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| supply power at idle, bias mirror and reference included (power) | at most 50 | 24.771 nW | tt |  | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| model f0 against the transistors, same corner (model_f0) | at most 5 | 0.30318 % | tt | 0.29767 to 0.30318 % | model, against the whole filter with the extracted integrator | sign-off, rutin | met |
 | outputs (LP, HP, BP, notch, AP) that do their job, typical (function_typ) | at least 5 | 5 | tt |  | extracted integrator, other blocks schematic | sign-off, rutin | met |
 | outputs (LP, HP, BP, notch, AP) that do their job, every corner (function) | at least 5 | 5 | tt |  | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| LP output within 2% of its final value after an input step (stability) | at most 400 | 198.08 ms | ss_cold | 173.98 to 198.08 ms | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| every output at its quiescent level after a supply ramp (startup) | at most 500 | 224.06 ms | ff_hot | 189.9 to 224.06 ms | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| band-pass f0 over mismatch (f0_mismatch) | at least 9.1, at most 16.9 | 15.105 Hz | tt sample 15 | 11.191 to 15.105 Hz | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| RANGE ratio over mismatch (range_ratio_mismatch) | at least 9, at most 11 | 9.5418 | tt sample 4 | 9.5418 to 9.9681 | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| Q over mismatch (q_mismatch) | at least 1.6, at most 2.4 | 1.7186 | tt sample 3 | 1.7186 to 2.2721 | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| band-pass gain at f0 over mismatch (gain_mismatch) | at least -1, at most 1 | -0.72458 dB | tt sample 8 | -0.72458 to 0.33022 dB | extracted integrator, other blocks schematic | sign-off, rutin | met |
-| dynamic range at typical (dynamic_range) | at least 56 | 45.825 dB | tt |  | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
-| Q with f0 set to 5 Hz, at 70 C (q_5hz_hot) | at least 1.6, at most 2.4 | 1.8104 | ff_hot temp=70 | 1.8104 to 1.9515 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| band-pass integrator's offset from vq at the operating point (offset_bp) | at least -10, at most 10 | 0.38676 mV | ff_hot | -0.071124 to 0.38676 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| low-pass integrator's offset from vq at the operating point (offset_lp) | at least -10, at most 10 | 0.92051 mV | ff_hot | 0.067005 to 0.92051 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 (q_code1) | at least 2.4, at most 3.6 | 2.9133 | ff_hot | 2.9133 to 3.0014 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| Q at K code 4 (Q = 1.2) (q_code4) | at least 0.96, at most 1.44 | 1.153 | ff_hot | 1.153 to 1.1712 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| compressor node step overshoot, 0.05 pF source (compressor_overshoot_min) | at most 15 | 10.652 % | ss_cold | 9.5125 to 10.652 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| compressor node step overshoot, 10 pF source (compressor_overshoot_max) | at most 15 | 4.3483 % | ss_cold | 3.1985 to 4.3483 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| summer node step overshoot, 0.05 pF source (summer_overshoot_min) | at most 15 | 9.0548 % | ss_cold | 8.1225 to 9.0548 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| summer node step overshoot, 10 pF source (summer_overshoot_max) | at most 15 | 3.9631 % | ss_cold | 2.8819 to 3.9631 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| pre falls after the bias lines settle and the integrators charge, within the start-up budget (precharge_release) | at least 15, at most 60 | 27.25 ms | ff_hot | 27.25 to 38.093 ms | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| vdd - vbp at RANGE=1 (vbp_headroom) | at least 0.2 | 0.37998 V | ss_cold | 0.37998 to 1.0008 V | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| vbn follower rebound after a load step (vbn_ring) | at most 20 | 0.75704 % | ff_hot | -0.00492 to 0.75704 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| vbp follower rebound after a load step (vbp_ring) | at most 20 | 0 % | tt | -0.020777 to 0 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| vkn follower rebound after a load step (vkn_ring) | at most 20 | 7.5785 % | ff_hot | 4.4928 to 7.5785 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| vkp follower rebound after a load step (vkp_ring) | at most 20 | 9.4342 % | ff_hot | 2.1898 to 9.4342 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| Q at RANGE=1 (q_range1) | at least 1.6, at most 2.4 | 1.9413 | ss_cold | 1.9413 to 1.9503 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| band-pass gain at f0, RANGE=1 (gain_range1) | at least -1, at most 1 | -0.03241 dB | ss_cold | -0.03241 to 0.021257 dB | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
-| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet (imd2) | no limit | 1.234 % | tt | 0.84179 to 1.7557 % | extracted integrator, other blocks schematic | sign-off, rutin | measured (stretch) |
-| band-pass Q of the model, parameters from the block benches (model_q) | at least 1.6, at most 2.4 | 1.8688 | ff_hot | 1.8688 to 1.9099 | model, against the whole filter with the extracted integrator | sign-off, rutin | met |
-| f0 at RANGE=1 over f0 at RANGE=0, model (model_range_ratio) | at least 9, at most 11 | 9.7528 | tt | 9.7528 to 10.097 | model, against the whole filter with the extracted integrator | sign-off, rutin | met (stretch) |
-| IMD3 at RANGE=1, tones and level scaled with f0 and I0 (imd3_range1) | at most 1 | 1.0394 % | ss_cold | 0.53151 to 1.0394 % | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
-| SNR at RANGE=1 over the scaled band (noise estimated by .noise) (snr_range1) | at least 50 | 43.263 dB | ff_hot | 43.263 to 45.483 dB | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
-| unity-gain frequency of the extracted integrator, which sets the band-pass f0 (unity_gain) | at least 9.1, at most 16.9 | 11.555 Hz | ss_cold | 11.555 to 13.483 Hz | extracted integrator | sign-off, integrator | met |
+| LP output within 2% of its final value after an input step (stability) | at most 400 | 191.84 ms | ss_cold | 154.21 to 191.84 ms | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| every output at its quiescent level after a supply ramp (startup) | at most 500 | 346.65 ms | ss_cold | 188.6 to 346.65 ms | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| band-pass f0 over mismatch (f0_mismatch) | at least 9.1, at most 16.9 | 14.051 Hz | tt sample 4 | 12.472 to 14.051 Hz | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| RANGE ratio over mismatch (range_ratio_mismatch) | at least 9, at most 11 | 9.5627 | tt sample 4 | 9.5627 to 9.798 | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| Q over mismatch (q_mismatch) | at least 1.6, at most 2.4 | 2.1959 | tt sample 3 | 1.8041 to 2.1959 | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| band-pass gain at f0 over mismatch (gain_mismatch) | at least -1, at most 1 | -0.59297 dB | tt sample 6 | -0.59297 to 0.57729 dB | extracted integrator, other blocks schematic | sign-off, rutin | met |
+| dynamic range at typical (dynamic_range) | at least 56 | 54.89 dB | tt |  | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
+| Q with f0 set to 5 Hz, at 70 C (q_5hz_hot) | at least 1.6, at most 2.4 | 2.0802 | ff_hot temp=70 | 2.0582 to 2.0802 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| band-pass integrator's offset from vq at the operating point (offset_bp) | at least -10, at most 10 | -0.027432 mV | ss_cold | -0.027432 to 0.018323 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| low-pass integrator's offset from vq at the operating point (offset_lp) | at least -10, at most 10 | 0.037894 mV | ff_hot | -0.031522 to 0.037894 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 (q_code1) | at least 2.4, at most 3.6 | 3.2752 | ff_hot | 3.0836 to 3.2752 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| Q at K code 4 (Q = 1.2) (q_code4) | at least 0.96, at most 1.44 | 1.1536 | ss_cold | 1.1536 to 1.167 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| compressor node step overshoot, 0.05 pF source (compressor_overshoot_min) | at most 15 | 4.0575 % | ss_cold | 3.8667 to 4.0575 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| compressor node step overshoot, 10 pF source (compressor_overshoot_max) | at most 15 | 0.77701 % | ss_cold | 0.49061 to 0.77701 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| summer node step overshoot, 0.05 pF source (summer_overshoot_min) | at most 15 | 3.4656 % | ss_cold | 3.1425 to 3.4656 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| summer node step overshoot, 10 pF source (summer_overshoot_max) | at most 15 | 0.68158 % | ss_cold | 0.41589 to 0.68158 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| pre falls after the bias lines settle and the integrators charge, within the start-up budget (precharge_release) | at least 15, at most 60 | 46.176 ms | ss_cold | 30.497 to 46.176 ms | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| vdd - vbp at RANGE=1 (vbp_headroom) | at least 0.2 | 0.37767 V | ss_cold | 0.37767 to 0.99693 V | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| vbn follower rebound after a load step (vbn_ring) | at most 20 | 2.6101 % | ss_cold | 0 to 2.6101 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| vbp follower rebound after a load step (vbp_ring) | at most 20 | 0 % | tt |  | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| vkn follower rebound after a load step (vkn_ring) | at most 20 | 0.56682 % | ff_hot | 0 to 0.56682 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| vkp follower rebound after a load step (vkp_ring) | at most 20 | 10.669 % | ff_hot | 3.96 to 10.669 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| every output within 2% of I0 of its new level after a K code or RANGE edge, worst edge (mode_edge) | at most 600 | 999 ms | ss_cold | 448.19 to 999 ms | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
+| Q at RANGE=1 (q_range1) | at least 1.6, at most 2.4 | 1.9586 | ss_cold | 1.9586 to 2.0174 | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| band-pass gain at f0, RANGE=1 (gain_range1) | at least -1, at most 1 | 0.12554 dB | ff_hot | -0.050912 to 0.12554 dB | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet (imd2) | no limit | 0.86708 % | tt | 0.70863 to 1.1187 % | extracted integrator, other blocks schematic | sign-off, rutin | measured (stretch) |
+| band-pass Q of the model, parameters from the block benches (model_q) | at least 1.6, at most 2.4 | 1.8753 | ss_cold | 1.8753 to 1.9218 | model, against the whole filter with the extracted integrator | sign-off, rutin | met |
+| f0 at RANGE=1 over f0 at RANGE=0, model (model_range_ratio) | at least 9, at most 11 | 9.6001 | ff_hot | 9.6001 to 9.7226 | model, against the whole filter with the extracted integrator | sign-off, rutin | met (stretch) |
+| I0 n line DC error under the filter's load, a unit's gate drive loaded minus unloaded (vbn_error) | at least -0.3, at most 0.3 | -0.0072962 mV | ff_hot | -0.0072962 to -0.0057623 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| I0 p line DC error under the filter's load, a unit's gate drive loaded minus unloaded (vbp_error) | at least -0.3, at most 0.3 | -0.023156 mV | ff_hot | -0.023156 to -0.017524 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| K*I0 n line DC error under the filter's load, a unit's gate drive loaded minus unloaded (vkn_error) | at least -0.3, at most 0.3 | -0.0028231 mV | ff_hot | -0.0028231 to -0.0016988 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| K*I0 p line DC error under the filter's load, a unit's gate drive loaded minus unloaded (vkp_error) | at least -0.3, at most 0.3 | -0.007444 mV | ff_hot | -0.007444 to -0.0046824 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| I0 n line DC error under load at RANGE=1 (vbn_error_range1) | at least -0.3, at most 0.3 | -0.0060893 mV | ff_hot | -0.0060893 to -0.0054384 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| I0 p line DC error under load at RANGE=1 (vbp_error_range1) | at least -0.3, at most 0.3 | -0.020231 mV | ff_hot | -0.020231 to -0.018204 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| K*I0 n line DC error under load at RANGE=1 (vkn_error_range1) | at least -0.3, at most 0.3 | -0.0020285 mV | ss_cold | -0.0020285 to -0.0019573 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| K*I0 p line DC error under load at RANGE=1 (vkp_error_range1) | at least -0.3, at most 0.3 | -0.0056007 mV | ff_hot | -0.0056007 to -0.0050353 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| worst line DC error under load with f0 set to 5 Hz, at 70 C (line_error_5hz) | at most 0.3 | 0.031092 mV | ff_hot temp=70 | 0.028404 to 0.031092 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| filtered reference vqf against vq, moved by leakage, at 70 C (reference_error) | at least -0.3, at most 0.3 | 9.4865e-06 mV | ss_cold temp=70 vdd=1.98 | -6.8751e-06 to 9.4865e-06 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| filtered reference vqf against vq at RANGE=1, at 70 C (reference_error_range1) | at least -0.3, at most 0.3 | -2.1335e-06 mV | ss_cold temp=70 vdd=1.98 | -2.1335e-06 to 7.6626e-07 mV | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| f0 at the 5 Hz setting over f0 at 13 Hz, against 5/13, at 70 C (tuning_law) | at least -2, at most 2 | 0.90286 % | ss_cold temp=70 | -0.55455 to 0.90286 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| band-pass f0 with f0 set to 5 Hz, at 70 C (f0_5hz) | at least 4.5, at most 5.5 | 5.6441 Hz | ff_hot temp=70 | 4.6062 to 5.6441 Hz | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
+| band-pass gain at f0 with f0 set to 5 Hz, at 70 C (gain_5hz) | at least -1, at most 1 | -0.37733 dB | ff_hot temp=70 | -0.37733 to -0.35362 dB | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| the bias block's share of the output noise power, 0.5 to 50 Hz (.noise estimate) (bias_noise) | at most 10 | 5.858 % | ss_cold | 5.5405 to 5.858 % | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| sigma(f0)/f0 over mismatch (f0_sigma) | at most 0.02 | 0.036968 | tt, sigma/mean of 20 samples |  | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
+| sigma(Q)/Q over mismatch (q_sigma) | at most 0.03 | 0.052491 | tt, sigma/mean of 20 samples |  | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
+| sigma of the band-pass gain over mismatch (gain_sigma) | at most 0.2 | 0.3019 dB | tt, sigma of 20 samples |  | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
+| sigma(f0 ratio)/f0 ratio over mismatch (range_ratio_sigma) | at most 0.02 | 0.0076518 | tt, sigma/mean of 20 samples |  | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| IMD3 at RANGE=1, tones and level scaled with f0 and I0 (imd3_range1) | at most 1 | 1.4086 % | ss_cold | 0.6034 to 1.4086 % | extracted integrator, other blocks schematic | sign-off, rutin | missed (stretch) |
+| SNR at RANGE=1 over the scaled band (noise estimated by .noise) (snr_range1) | at least 50 | 52.723 dB | ff_hot | 52.723 to 57.051 dB | extracted integrator, other blocks schematic | sign-off, rutin | met (stretch) |
+| unity-gain frequency of the extracted integrator, which sets the band-pass f0 (unity_gain) | at least 9.1, at most 16.9 | 14.84 Hz | ff_hot | 11.793 to 14.84 Hz | extracted integrator | sign-off, integrator | met |
 
 ## Model
 
-The SystemVerilog model (model/) is a real-number state-space biquad whose parameters come from block benches at each corner. Its band-pass f0 is held to the transistors' in the model_f0 row. `make model` (ended 2026-12-23 04:59 UTC) gave:
+The SystemVerilog model (model/) is a real-number state-space biquad whose parameters come from block benches at each corner. Its band-pass f0 is held to the transistors' in the model_f0 row. `make model` (ended 2026-12-23 12:10 UTC) gave:
 
 | Corner | Model f0 (Hz) | Transistor f0 (Hz) | Error (%) | Model Q | Transistor Q | Model RANGE ratio | Transistor RANGE ratio |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 11.52 | 11.4 | 1.017 | 1.91 | 1.967 | 9.767 | 9.708 |
-| tt | 12.86 | 12.7 | 1.207 | 1.894 | 1.96 | 9.753 | 9.778 |
-| ff_hot | 13.22 | 12.95 | 2.082 | 1.869 | 1.927 | 10.1 | 10.71 |
+| ss_cold | 11.76 | 11.8 | 0.3024 | 1.875 | 1.979 | 9.695 | 9.585 |
+| tt | 13.17 | 13.21 | 0.3033 | 1.88 | 1.998 | 9.723 | 9.667 |
+| ff_hot | 14.71 | 14.76 | 0.2976 | 1.922 | 2.045 | 9.6 | 9.814 |
 
-The model follows the transistors' f0, Q and RANGE ratio, but not their distortion: its IMD3 is 5 to 18 times and its IMD2 1.5 to 4.3 times below the transistors' over the 24 shared points, because the bias lines move with the signal in the circuit and stand still in the model. Use the transistors' figures for linearity. The sweep is tabled in the model record (Model runs) and drawn on the level curve below.
+The model follows the transistors' f0, Q and RANGE ratio, but not their distortion: its IMD3 is 1 to 14 times and its IMD2 1.6 to 25.9 times below the transistors' over the 27 shared points, because the bias lines move with the signal in the circuit and stand still in the model. Use the transistors' figures for linearity. The sweep is tabled in the model record (Model runs) and drawn on the level curve below.
 
 ## Curves
 
-The curves come from the whole filter with the extracted integrator and the other blocks as schematics, except the level curve's model line. At 500 Hz the high-pass, notch and all-pass outputs are -3.5, -3.3 and -3.3 dB, and the all-pass output is 1 dB down from 244 Hz.
+The curves come from the whole filter with the extracted integrator and the other blocks as schematics, except the level curve's model line. At 500 Hz the high-pass, notch and all-pass outputs are -4.0, -3.7 and -3.7 dB, and the all-pass output is 1 dB down from 240 Hz.
 
 ![The five outputs' magnitude at tt, RANGE=0, code 2.](datasheet_outputs.png)
 

@@ -51,13 +51,13 @@ None of them brings IMD3 under 1% at a level where the SNR reaches 50 dB. A larg
 
 ## Halving run
 
-twotone and step were run at tt with reltol halved to 5e-6 and the maximum time step halved to 0.25 ms (schematic, run once outside CI). IMD3 moved from 0.4366% to 0.4366%, SNR from 42.138 dB to 42.134 dB and the step's settling time from 202.89 ms to 202.52 ms, each far below a tenth of its margin. On the present design, with the extracted integrator and at the 70 pA full scale, the same halving (scratch copies of the sign-off run's decks at tt) moved IMD3 from 0.4819% to 0.4826%, SNR from 45.825 dB to 45.822 dB and the step's settling time from 177.81 ms to 177.73 ms.
+twotone and step were run at tt with reltol halved to 5e-6 and the maximum time step halved to 0.25 ms (schematic, run once outside CI). IMD3 moved from 0.4366% to 0.4366%, SNR from 42.138 dB to 42.134 dB and the step's settling time from 202.89 ms to 202.52 ms, each far below a tenth of its margin. On the previous landing's design, with the extracted integrator and at the 70 pA full scale, the same halving (scratch copies of the sign-off run's decks at tt) moved IMD3 from 0.4819% to 0.4826%, SNR from 45.825 dB to 45.822 dB and the step's settling time from 177.81 ms to 177.73 ms. On the present design at the 150 pA full scale (copies of the decks of a signoff sim run at tt, extracted integrator) it moved IMD3 from 0.5355% to 0.5465%, SNR from 55.014 dB to 55.011 dB and the step's settling time from 172.39 ms to 172.37 ms.
 
 ## In-loop node capacitances
 
 Each node's capacitance is read at the quiescent point from its impedance to an ac current injected at 100 kHz, where the node's own conductance is negligible. C is the integrating node's own capacitance. The first table is the first cut at tt (94.1 pF of C, 8/8 units). The second is the present design, from the same injection in a scratch copy of the two-tone deck at tt with the integrator's schematic, and with the wiring of the extracted integrator added from `signoff run signoff/integrator.toml` (its wiring capacitance per net).
 
-| Node | First cut | C_node/C | Present, schematic | Extracted wiring | C_node/C, extracted |
+| Node | First cut | C_node/C | Previous landing, schematic | Extracted wiring | C_node/C, extracted |
 |---|---|---|---|---|---|
 | chp (summer output) | 1.41 pF | 0.0148 | 1.02 pF | outside the integrator | 0.0102 |
 | x (splitter, each integrator) | 0.65 pF | 0.0068 | 0.45 pF | 52 fF | 0.0050 |
@@ -67,7 +67,7 @@ Each node's capacitance is read at the quiescent point from its impedance to an 
 | y (quadrant 2 output mirror) | 0.24 pF | 0.0025 | 0.18 pF | 31 fF | 0.0021 |
 | d (denominator, not in the signal path) | 0.92 pF | 0.0097 | 0.92 pF | | 0.0092 |
 
-C is now 100.1 pF. The two quadrants carry half the signal each, so an integrator adds the mean of its two paths. In the first cut that was 0.0146 an integrator and the sum over chp and both integrators was 0.044, above the 0.037 budget of the architecture. In the present design the sum is 0.030 on the schematic and 0.033 with the extracted wiring, inside the budget: the 32/1 units have half the gate area of the 8/8 ones. chp still carries the summer's diodes, the S+ cell's, K pair's and LP pair's drains and three expander gates (HP, notch, AP). The present Q is 1.93 to 1.97 at the corners (sign-off run).
+C is now 100.1 pF. The two quadrants carry half the signal each, so an integrator adds the mean of its two paths. In the first cut that was 0.0146 an integrator and the sum over chp and both integrators was 0.044, above the 0.037 budget of the architecture. In the present design the sum is 0.030 on the schematic and 0.033 with the extracted wiring, inside the budget: the 32/1 units have half the gate area of the 8/8 ones. chp still carries the summer's diodes, the S+ cell's, K pair's and LP pair's drains and three expander gates (HP, notch, AP). In the previous landing Q was 1.93 to 1.97 at the corners (sign-off run). The n units are now 16/4, twice the gate area of 32/1, which the mismatch attribution puts at 0.037 of C in all with the wiring (gate capacitance at the operating point, not a new injection run). Q rose to 2.06 with the K pair 5% wide, and the pair is now 8% wide, which gives Q of 1.98 to 2.04 at the corners (sign-off run).
 
 ## Compressor node ringing with a light source
 
@@ -76,6 +76,14 @@ The step bench of the compressor and summer (loopstep, schematic) showed 17 to 1
 ## Start-up transient aborted at ff_hot
 
 After the compressor gained its input capacitor, the start-up run at ff_hot stopped with "timestep too small" 12 us into the supply ramp. The transient began with a 0.5 ms step and had to cut it down by many factors of eight on the 10 us ramp. A 1 us first step lets it follow the ramp; start-up then settled in 257 ms at tt, 261 ms at ss_cold and 246 ms at ff_hot (startup bench, schematic).
+
+## Mode-edge transient aborted at the first pin edge
+
+The mode-edge bench stopped with "timestep too small" 0.3 us into its first K edge (code 2 to 5 with 1 us ramps on the pins) at tt, the step down to 6e-16 s. itl4=200 and 10 us ramps did not help; abstol=1e-15 passed that edge and stopped on the next. With chgtol at 1e-16 instead of 1e-20 every edge passes: the pins kick the one-shot's rectifier nodes through 50 fF, and the charge tolerance on those femtofarad nodes was never met. 1e-16 C is 2 uV on a 50 fF wire, and the integrators' tolerance comes from reltol. chgtol=1e-18 also passes, and gave the same range edge at ss_cold to a few percent (scratch decks that step one pin, or range alone, from the bench's netlist).
+
+## Range edge at ss_cold
+
+A RANGE edge moves vq by about 95 mV (0.438 to 0.532 V at ss_cold), and the integrators hold their states at the old vq, so the loop starts some three decades of sinh away from rest. At tt and ff_hot every output is back within 2% of I0 53 and 37 ms after the 0 to 1 edge, from peaks of 147 and 59 nA. At ss_cold the loop rings with a growing amplitude instead: 110 nA at 6 ms after the edge, 1 uA at 40 ms, the supply current up from 12 nA to 15 uA, vbn and vkn pulled up to 0.5 to 0.67 V in each burst, and vqf 12 mV off vq just after the bypass opens (scratch deck of the range edge alone, from the bench's ss_cold netlist). The bench's run at ss_cold did not end within 120 minutes, its steps held near 0.1 us by these bursts. The bench now stops its transient when the supply current, read through 1 ms so that the pins' own spikes do not count, passes 2 uA, about 150 times its quiescent value, and its post reports the edge where that happened as not settled within its interval (1 s for the RANGE edge). A first guard without the 1 ms filter tripped on the first K edge at tt. At tt and ff_hot the worst edge is code 0, whose Q of 6 rings longest: 448 and 502 ms (modeedge bench, signoff sim, extracted integrator). The ss_cold oscillation is not mended. Moving the integrators' states with vq on a RANGE edge, for example by letting the one-shot also start the precharge, has not been tried.
 
 ## Bias mirror
 
@@ -121,57 +129,145 @@ A fixed width for the cosh cell's p half can match one current only, which is wh
 
 At full scale the states swing about 30 mV, where the ratio now stays within 1.2% at RANGE=0. RANGE=1 keeps a larger error below vq, from the pfet's slope above 1.5 nA.
 
+## Bias lines under load
+
+In the previous landing each line came from a flipped-voltage follower whose replica was one unit with its drain on the follower's control node. That drain moved with the load, so loaded lines sat 0.3 to 3.8 mV from an unloaded bias block's levels and the cells carried less than I0. The lines bench prints each line's error as the change of a unit's gate drive from vq, loaded minus unloaded, with an unloaded copy of the bias block in the same deck. Before the redesign it was run on the previous landing's design (extracted integrator):
+
+| Line | tt | ss_cold | ff_hot | ff_hot, RANGE=1 |
+|---|---|---|---|---|
+| vbn | -0.82 mV | -0.65 mV | -1.61 mV | -1.08 mV |
+| vbp | -1.98 mV | -1.59 mV | -3.75 mV | -2.66 mV |
+| vkn | -0.45 mV | -0.33 mV | -1.24 mV | -0.58 mV |
+| vkp | -1.07 mV | -0.81 mV | -2.76 mV | -1.40 mV |
+| worst line at the 5 Hz setting, 70 C | 4.83 mV | 3.70 mV | 7.47 mV | |
+
+Copies of that design's ac, ac5 and twotone decks were also run with the lines held in two ways: in AC at their loaded levels (1 kF on each line), and at an unloaded bias block's levels (its outputs copied through 1 TOhm into 1 kF). The loaded levels, not the lines' in-band impedance, set f0:
+
+| Figure | Real lines | Held in AC, loaded levels | Held at unloaded levels |
+|---|---|---|---|
+| f0 at ff_hot | 12.95 Hz, Q 1.93 | 12.92 Hz, Q 1.93 | 14.39 Hz, Q 1.98 |
+| f0 at tt | 12.70 Hz | not run | 13.44 Hz |
+| f0 at the 5 Hz setting, ff, 70 C | 3.84 Hz | 3.83 Hz | 4.99 Hz |
+| IMD3 at 150 pA rms, ff_hot | 3.43%, IMD2 1.53% | 2.62%, IMD2 2.66% | 1.13% |
+| output noise, 0.5 to 50 Hz | 0.329 pA tt, 0.352 pA ff_hot | 0.254 pA ff_hot | 0.244 pA tt |
+
+The ac5 bench, which runs the 5 Hz and the 13 Hz settings in one deck, gave at 70 C on that design:
+
+| Corner at 70 C | f0 at 5 Hz | Q | BP gain | tuning law against 5/13 |
+|---|---|---|---|---|
+| tt | 3.89 Hz | 1.91 | -1.18 dB | -14.4% |
+| ss_cold | 3.71 Hz | 1.95 | -0.80 dB | -10.1% |
+| ff_hot | 3.84 Hz | 1.81 | -2.01 dB | -23.0% |
+
+Each follower now has four replica units whose gates sit on a filtered copy of vq (vqf) and whose drains an nfet cascode from vcn holds near vq, where the cells' drains rest, at every load. The cascode's drain drives the follower's sink through an nfet source follower, which lifts it one vgs so that the cascode keeps its headroom from the 5 Hz setting at ff, 70 C up to RANGE=1 at ss, 1.62 V. The p lines fold through six unit sinks on vbn less a 2 I0 source, with the same cascode. After the redesign (lines bench, signoff sim at the three corners, extracted integrator) every line is within 0.03 mV of its unloaded level:
+
+| Line | tt | ss_cold | ff_hot | tt, RANGE=1 | ff_hot, RANGE=1 |
+|---|---|---|---|---|---|
+| vbn | -0.006 mV | -0.006 mV | -0.007 mV | -0.005 mV | -0.006 mV |
+| vbp | -0.018 mV | -0.018 mV | -0.023 mV | -0.018 mV | -0.020 mV |
+| vkn | -0.002 mV | -0.002 mV | -0.003 mV | -0.002 mV | -0.002 mV |
+| vkp | -0.005 mV | -0.005 mV | -0.008 mV | -0.005 mV | -0.006 mV |
+
+The worst line at the 5 Hz setting and 70 C is 0.029, 0.028 and 0.031 mV (tt, ss_cold, ff_hot), and at 70 C with 1.62 or 1.98 V 0.033 mV at most. vqf sits within 0.02 uV of vq at 70 C at 1.62 and 1.98 V and both RANGE settings, because every junction on vqf (the pseudo-resistor, its bypass switch) sits in an isolated p-well tied to vq and sees no voltage.
+
+## Line noise
+
+Before the redesign the bias block gave 48.5, 48.9 and 47.9% of the output noise power at tt, ss_cold and ff_hot (twotone bench's .noise, split by device from ngspice's noise summary). A .noise copy of the twotone deck at tt with vq held by 1 kF only at the replicas and the followers' sinks took the output noise from 0.328 to 0.273 pA, and holding the master node pm for the I0 copies as well gave 0.272 pA. So vq's noise arrived through the replicas, and the I0 copies added little. vqf is now vq through an nfet pseudo-resistor (0.6/20, about 40 GOhm at its gate drive) into 10 pF, a corner near 0.4 Hz. A one-shot on range and k2 to k0 bypasses it after power-up and after every mode edge, for 10 to 27 ms in a standalone run of the one-shot at five corners before its timer device went to l = 16 with the reference diode (not measured since), and leaves the integrators' precharge alone. The four-unit replicas quarter each follower's own noise. The bias block's share is now 5.7, 5.8 and 5.6% (row bias_noise, twotone bench at 150 pA, extracted integrator), and its devices' noise and the resistors' add up to the total within 1%, which the measurement checks.
+
+## Bias block rebuild
+
+These failures were met while the lines were rebuilt, each in scratch runs of the lines, ac or startup bench (schematic integrator unless stated).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| vqf far from vq with a pfet pseudo-resistor and bypass | a pfet's threshold is too high to conduct with its source at vq, about 0.39 V | nfets in an isolated p-well tied to vq, the pseudo-resistor's gate one vgs above vq from an I0/6 diode |
+| line error of several mV at light load (5 Hz setting at ff, 70 C) | with the cascode's drain driving the follower's sink directly, the cascode ran out of vds and left saturation | an nfet source follower between the cascode's drain and the sink's gate |
+| vbn follower latched at power-up with a pfet source follower as level shifter | the loop had a second stable state, with the line away from its level | an nfet source follower with an I0 sink; start-up settles at every corner (startup bench) |
+| start-up transient stopped (timestep too small) when pre fell | the one-shot's internal node bn rose in a few ns, which ngspice could not step through | 0.2 pF on bn |
+
+## The loop's own distortion
+
+With the lines held still, IMD3 at 150 pA at ff_hot was still 2.62% against the model's 0.28%. Test decks outside CI put each block's ideal law in its place, one at a time, as behavioural sources between the same nodes: the compressor as vq + UT asinh(i/4I0), the summer as its weighted sum, each integrator's multiplier/divider as 2 I0 i1/i2, its cosh cell as 2 I0 cosh, the S- cells and the expanders as their sinh. The decks ran two tones at 150 pA rms at ff_hot on the previous landing's design (extracted integrator), with real lines and with the lines held in AC:
+
+| Ideal block | IMD3, real lines | IMD2, real lines | IMD3, lines held | IMD2, lines held |
+|---|---|---|---|---|
+| none | 3.43% | 1.51% | 2.61% | 2.63% |
+| compressor | 3.11% | 2.19% | 2.61% | 2.67% |
+| summer | 2.83% | 1.08% | 1.43% | 2.92% |
+| multipliers/dividers, x held at its ideal level | 0.73% | 3.47% | 0.67% | 2.40% |
+| multipliers/dividers, x left to the splitter | 0.83% | 3.09% | 0.88% | 2.50% |
+| cosh cells | 4.92% | 0.91% | 3.77% | 2.17% |
+| S- cells | 1.60% | 2.19% | 1.31% | 2.17% |
+| band-pass expander | 2.83% | 2.76% | 2.59% | 3.20% |
+| all expanders | 2.72% | 2.62% | 2.53% | 3.20% |
+| every block | 0.49% | 2.02% | | |
+| every block, halves balanced, no drain conductance | 0.024% | 0.020% | | |
+
+The multiplier/divider is the largest term, and the last two rows show that its cause is no cell's law but the units' drain conductance. At ff_hot the n units had about 123 mV of vds, with their drains on compressed nodes and their sources on vbn, and the 32/1 nfet's current moves with its drain most at the splitter node x, in the S- cells' n halves and in the splitter's n diode. Holding every n drain at its quiescent level in the same deck took IMD3 from 2.61 to 0.17%. Every n unit is now 16/4, whose drain conductance is about a fifth of the 32/1 device's at the same current, and in the same deck IMD3 at 150 pA fell to 0.53 to 0.65% at ff_hot, 0.96 to 1.23% at tt and 1.50 to 1.65% at ss_cold with the old lines. The p units stay 32/1, where the pfet's slope stays flat up to the currents of RANGE=1. The model's cell laws have no drain term, so it is unchanged.
+
 ## Dynamic range
 
-The budget below is for the present design at 70 pA, the declared full scale. Noise is the .noise estimate of the band-pass output at the quiescent point from 0.5 to 50 Hz, split by block from the per-device contributions (scratch copies of the two-tone deck at each corner, integrator schematic). The 1% IMD3 level comes from the sweep below. The SNR is from the sign-off run with the extracted integrator.
+The budget below is for the present design at the declared full scale of 150 pA rms. Noise is the .noise estimate of the band-pass output at the quiescent point from 0.5 to 50 Hz, split by block from ngspice's noise summary (twotone bench, signoff sim at the three corners, extracted integrator, before the leakage replica was added to the bias block).
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Output noise | 0.327 pA | 0.297 pA | 0.350 pA |
-| bias block | 48.4% | 48.9% | 47.8% |
-| of which the iref diode and its range copy (xra, xr0a) | 19.6% | 19.6% | 20.3% |
-| of which the vq diode and its source (xq, xpq) | 7.5% | 7.9% | 7.2% |
-| summer | 13.1% | 12.9% | 12.5% |
-| integrator 2 | 12.8% | 12.3% | 13.2% |
-| integrator 1 | 11.5% | 11.1% | 12.3% |
-| BP expander | 11.2% | 11.8% | 11.4% |
-| compressor | 3.0% | 2.9% | 2.8% |
-| flicker, all devices | 12.0% | 12.8% | 11.5% |
-| Input rms at 1% IMD3 | 120 pA | 91 pA | 80 pA |
-| SNR at 70 pA | 45.8 dB | 47.2 dB | 44.7 dB |
+| Output noise | 0.239 pA | 0.216 pA | 0.260 pA |
+| summer | 24.8% | 24.4% | 24.5% |
+| of which its input diodes (xin) | 17.4% | 17.2% | 17.2% |
+| integrator 2 | 23.2% | 22.6% | 23.7% |
+| integrator 1 | 21.1% | 20.6% | 21.8% |
+| BP expander | 19.6% | 21.0% | 18.9% |
+| bias block | 5.7% | 5.8% | 5.6% |
+| compressor | 5.7% | 5.6% | 5.6% |
+| flicker, all devices | 8.7% | 9.3% | 8.1% |
+| IMD3 at 150 pA | 0.54% | 0.71% | 0.37% |
+| SNR at 150 pA | 55.0 dB | 56.8 dB | 53.1 dB |
 
-The iref diode's own noise reaches the output through vq, which every line follows while the states sit on capacitors to vss. The tone loss at ff_hot (f0 at 13.0 Hz against 11.4 Hz at ss_cold) and its higher noise still make ff_hot the worst corner. Reaching 50 dB at ff_hot at this full scale needs the noise down by 5.3 dB, or full scale up by the same with IMD3 held.
+The noise now comes from the signal path's own units, spread evenly over the summer, both integrators and the BP expander. The dynamic range at tt, the SNR at full scale, is 55.0 dB against the 56 dB stretch row. A full scale near 170 pA would reach it at tt, where IMD3 at ss_cold would be near 0.8% by the sweep below, above the 0.7% at which full scale is declared. With the leakage replica and the K pair at 8%, f0 at ff_hot rose to 14.8 Hz, the tones sit further down its skirt, and the sign-off run gives SNR of 51.9 to 56.7 dB and a dynamic range of 54.9 dB at tt. I0 and C were not raised: the snr row holds with 1.9 dB of margin at 24.8 nW, and the aim of 52 dB is missed by 0.1 dB at ff_hot.
 
 ## Two-tone sweep
 
-`signoff sim signoff/rutin.toml twotone --corner tt,ss_cold,ff_hot --samples 0 --at fs_rms=40p,60p,80p,100p,120p,150p`, run once outside CI on the present design with the integrator's schematic (before it was drawn in the 32/1 units). The input is the rms of both tones together. IMD2 is the worse of the f1 + f2 and f2 - f1 products over the mean tone.
+`signoff sim` of the level sweep (bench/twotone_sweep.sp, the configuration that `make corners` writes) at tt, ss_cold and ff_hot with the extracted integrator, run once on the present design before the leakage replica. The level is the rms of both tones together as a fraction m of I0, and it follows I0 with temperature, so m = 1 is 136 pA at ss_cold (0 C), 150 pA at tt and 171 pA at ff_hot (70 C). IMD2 is the worse of the f1 + f2 and f2 - f1 products over the mean tone.
 
-| Input rms | IMD3 tt | IMD3 ss_cold | IMD3 ff_hot | IMD2 tt | IMD2 ss_cold | IMD2 ff_hot | SNR tt | SNR ss_cold | SNR ff_hot |
+| m | IMD3 tt | IMD3 ss_cold | IMD3 ff_hot | IMD2 tt | IMD2 ss_cold | IMD2 ff_hot | SNR tt | SNR ss_cold | SNR ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 40 pA | 0.17% | 0.28% | 0.25% | 0.73% | 1.05% | 0.50% | 40.9 dB | 42.3 dB | 39.7 dB |
-| 60 pA | 0.36% | 0.56% | 0.57% | 1.07% | 1.53% | 0.73% | 44.4 dB | 45.8 dB | 43.3 dB |
-| 80 pA | 0.57% | 0.85% | 1.00% | 1.39% | 1.97% | 0.93% | 46.9 dB | 48.3 dB | 45.8 dB |
-| 100 pA | 0.78% | 1.12% | 1.55% | 1.67% | 2.36% | 1.11% | 48.9 dB | 50.3 dB | 47.8 dB |
-| 120 pA | 0.99% | 1.37% | 2.19% | 1.93% | 2.71% | 1.28% | 50.5 dB | 51.8 dB | 49.4 dB |
-| 150 pA | 1.29% | 1.68% | 3.29% | 2.27% | 3.18% | 1.50% | 52.4 dB | 53.8 dB | 51.4 dB |
+| 0.10 | 0.016% | 0.020% | 0.011% | 0.14% | 0.11% | 0.19% | 34.9 dB | 36.0 dB | 34.2 dB |
+| 0.20 | 0.059% | 0.077% | 0.039% | 0.28% | 0.21% | 0.37% | 41.0 dB | 42.0 dB | 40.2 dB |
+| 0.30 | 0.12% | 0.16% | 0.078% | 0.40% | 0.30% | 0.54% | 44.5 dB | 45.5 dB | 43.7 dB |
+| 0.47 | 0.24% | 0.31% | 0.16% | 0.57% | 0.42% | 0.78% | 48.4 dB | 49.4 dB | 47.7 dB |
+| 0.60 | 0.33% | 0.42% | 0.22% | 0.67% | 0.50% | 0.92% | 50.6 dB | 51.6 dB | 49.8 dB |
+| 0.80 | 0.45% | 0.57% | 0.33% | 0.79% | 0.60% | 1.10% | 53.1 dB | 54.1 dB | 52.3 dB |
+| 1.00 | 0.54% | 0.67% | 0.45% | 0.87% | 0.68% | 1.22% | 55.0 dB | 56.0 dB | 54.3 dB |
+| 1.20 | 0.60% | 0.75% | 0.60% | 0.94% | 0.74% | 1.32% | 56.6 dB | 57.6 dB | 55.9 dB |
+| 1.40 | 0.66% | 0.85% | 0.76% | 0.99% | 0.80% | 1.40% | 58.0 dB | 58.9 dB | 57.2 dB |
 
-In the first cut IMD3 reached 1% near 55 pA at ss_cold. Full scale is declared at 70 pA (bench/fullscale.inc), 1.2 dB below the 1% level at ff_hot. The sign-off run gives IMD3 of 0.48 to 0.81% there with the extracted integrator.
+In the previous landing IMD3 reached 1% near 80 pA at ff_hot. It now grows nearly in proportion to the level above m = 0.5, and reaches 0.7% between m = 1.0 and 1.2 at ss_cold, the worst corner. Full scale is declared at 150 pA rms at every corner (bench/fullscale.inc), where the twotone bench gives IMD3 of 0.37 to 0.71%. IMD2 at ff_hot is the largest product, 1.15% at full scale, and is stated in the datasheet.
 
 ## Attempts at the snr row
 
-The row needs 50 dB at every corner. The first three attempts were on the cosh cell's p width (section on two-tone linearity). This round's attempts, each judged at tt, ss_cold and ff_hot:
+The row needs 50 dB at every corner. The first three attempts were on the cosh cell's p width (section on two-tone linearity). The later ones, each judged at tt, ss_cold and ff_hot:
 
 | Attempt | Change | Result |
 |---|---|---|
-| 4 | integration capacitor 7% larger, centring f0 on the tones | ff_hot loses less tone level, f0 now 11.4 to 13.0 Hz (sign-off run); kept |
+| 4 | integration capacitor 7% larger, centring f0 on the tones | ff_hot loses less tone level, f0 11.4 to 13.0 Hz (sign-off run); kept |
 | 5 | every translinear unit 32/1 in place of 8/8, full scale raised to 70 pA | 1% IMD3 from 55 pA to 80 pA at the worst corner, SNR from 38.5 to 44.7 dB at ff_hot (sign-off run); kept |
 | 6 | integration capacitors returned to vq in place of vss, so that noise on vq moves the states with the lines | noise 0.322 to 0.267 pA at tt, but IMD3 at 40 pA rose from 0.21 to 0.26% as the states' currents moved vq, and the SNR at the 1% IMD3 level stayed at 50.2 to 50.4 dB at tt (scratch two-tone runs of an earlier 32/1 variant); not kept |
+| 7 | bias lines rebuilt (cascoded four-unit replicas on a filtered vq), n units 16/4, full scale raised to 150 pA | noise 0.216 to 0.260 pA, IMD3 0.37 to 0.71% and SNR 53.1 to 56.8 dB at full scale (twotone bench, signoff sim, extracted integrator); kept, row met |
 
-A fourfold current in the vq diode, to cut its share of the noise, was tried at tt before the nodeset table existed and did not reach an operating point, so it has no figure. The best figure is 44.7 dB at ff_hot, and the row stays pending. A quieter reference for vq (a filter well below the band, bypassed during precharge and after a RANGE edge) and a larger I0 with C are the next steps; each factor of 1.41 in both buys 1.5 dB for 1.41 times the power and capacitor area.
+The extra 7% of C from attempt 4 stays. With accurate lines f0 rose by about 7%, and with that C it sits at 13.2 Hz at tt, 11.8 Hz at ss_cold and 14.7 Hz at ff_hot (ac bench, extracted integrator).
 
 ## Operating points that Newton could not find
 
-With the 32/1 units the filter's operating point failed at 1.95 V and above at ff, 70 C, and at RANGE=1 at tt and ss_cold, although a transient from power-up settled at vq at each of them. Newton from the old nodesets (0.39 V on five nodes) started the bias block's followers far from their solution and diverged, and gmin and source stepping did not recover. Loosening reltol to 1e-3 converged, which the benches do not allow. The fix is a nodeset table, bench/nodeset.inc, made by `make nodesets` from the oppoint bench at ss_cold, tt and ff_hot at both RANGE settings: each node is a quadratic in vdd through the three corners, weighted by range_level, and the K code's switched branches follow their bit's level. Newton then converges at every corner, K code and mismatch sample at reltol 1e-5. The start-up bench zeroes every node of the table with bench/discharged.inc, because a uic transient starts a node from its nodeset. Supply and temperature pairs away from the three corners (0 C at 1.98 V) can still fail, which the corner runs record.
+With the 32/1 units the filter's operating point failed at 1.95 V and above at ff, 70 C, and at RANGE=1 at tt and ss_cold, although a transient from power-up settled at vq at each of them. Newton started the bias block's followers far from their solution and diverged. The previous landing added a nodeset table made from the operating points of three corners, which a chip team's own deck would not have, and even with it RANGE=1 at 1.98 V and 0 C failed at ss, tt and ff.
+
+The table is gone. With the cascoded replicas each follower's loop has a well-defined starting point, and the operating point now converges without any nodeset by ngspice's own gmin stepping at every point of the corner sweep (ss, tt and ff at 1.62 and 1.98 V and 0 and 70 C, both RANGE settings, ac bench, extracted integrator). Two parts of the redesign had to change for that:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| RANGE=1 operating point not found at tt and ss_cold | the two long nfet range switches (0.6/20) sat a body-raised threshold below pm and barely conducted on Newton's path | one pfet switch from rangeb |
+| f0 ratio 3.19 at ss_cold with a plain pfet range switch (4/1) | its threshold left it nearly off at the mirror's gate level | the switch in pfet_01v8_lvt |
+
+One pair of points still fails. After the reference diode and its range copies went from 8/8 to 16/16 (section on mismatch below), the operating point at RANGE=1 was not found at tt and ss_cold at 1.98 V and 70 C (make corners), while it converged there with either that change or the leakage replica alone (scratch copies of the corner run's deck). It stands in the pending list under corners.
 
 ## Range ratio above 11 at ff_hot
 
@@ -209,24 +305,28 @@ The integrator is drawn by layout/rutin_integrator.py and signed off by `signoff
 | Magic latch-up errors (LU.2, LU.3) | 32 um tall diffusion more than 15 um from a tap | tap strips across the rows, between the matched groups |
 | block bench at 6.5 Hz on the schematic too | the compressor at its input converts at 4 I0 since it has two units a half | the bench's source is two units of current |
 
-The denominator mirrors' upper devices (32/1) are still drawn as four 8 um fingers. They match each other, so the unity-gain frequency agrees with the schematic within 0.4%, but they sit in the other model bin. Two integrators take 0.30 mm², over the architecture's 0.2 mm² area budget, which is a plan figure and not a row. About two thirds of the width beside the device rows under the capacitor array is empty.
+The denominator mirrors' upper devices (32/1) are still drawn as four 8 um fingers. They match each other, so the unity-gain frequency agrees with the schematic within 0.4%, but they sit in the other model bin. The n units were redrawn at 16/4, one 16 um finger a unit, when they changed in the schematic; LVS matched and the sign-off of the core passed on the first run. Two integrators take 0.28 mm² (137,920 um² each), over the architecture's 0.2 mm² area budget, which is a plan figure and not a row. About two thirds of the width beside the device rows under the capacitor array is empty.
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once, outside CI, at the crossings that the ranges allow, on the present design with the extracted integrator. The full table is doc/crossings.md. Every row and goal held, so no block needed a mend:
+`make crossings` ran each block's shortest bench once, outside CI, at the crossings that the ranges allow, on the present design with the extracted integrator. The full table is doc/crossings.md.
 
-| Crossing | f0 | Q | Gain | f0 ratio | Q, RANGE=1 | vdd - vbp, RANGE=1 | Worst step overshoot | Integrator unity gain |
-|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 0 C, passives high | 11.40 Hz | 1.97 | -0.10 dB | 9.71 | 1.94 | 0.38 V | 10.7% | 11.55 Hz |
-| ff, 1.62 V, 70 C, passives low | 12.90 Hz | 1.94 | -0.44 dB | 10.72 | 1.95 | 0.64 V | 9.6% | 13.42 Hz |
-| ss, 1.62 V, 0 C, passives low | 14.34 Hz | 2.00 | +0.05 dB | 9.71 | 1.97 | 0.38 V | 10.3% | 14.53 Hz |
-| ff, 1.98 V, 70 C, passives high | 10.30 Hz | 1.90 | -0.57 dB | 10.71 | 1.92 | 1.00 V | 9.9% | 10.72 Hz |
+| Crossing | f0 | Q | Gain | f0 ratio | Q, RANGE=1 | vdd - vbp, RANGE=1 | Worst line rebound | Worst step overshoot | Integrator unity gain |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 0 C, passives high | 11.80 Hz | 1.98 | -0.13 dB | 9.59 | 1.96 | 0.38 V | 3.96% | 4.06% | 11.79 Hz |
+| ff, 1.62 V, 70 C, passives low | 14.71 Hz | 2.05 | -0.08 dB | 9.82 | 2.02 | 0.64 V | 10.7% | 3.96% | 14.79 Hz |
+| ss, 1.62 V, 0 C, passives low | 14.84 Hz | 2.02 | +0.07 dB | 9.58 | 2.00 | 0.38 V | 91.1% | 3.94% | 14.83 Hz |
+| ff, 1.98 V, 70 C, passives high | 11.74 Hz | 2.00 | -0.27 dB | 9.82 | 1.97 | 1.00 V | 4.32% | 4.06% | 11.80 Hz |
 
-The loopstep and integrator benches hold RANGE at 0. Before the unit change the bias bench's transient stopped at 20 us at ff, 1.62 V, 70 C (timestep too small on the k0 source), and it runs there now.
+One block misses a row there. At ss, 1.62 V, 0 C with the passives low the vbn and vkn followers rebound by 91 and 83% after a load step, against 20%: their compensation capacitors are MIM devices on dn and dk, which shrink with the passives while the followers' loop gain is highest at ss and cold. It is not mended and stands in the pending list under crossings. The first crossing run also missed the rebound rows at ss_cold, because the bias bench stepped its loads at 42 ms while pre, slower with the 16/16 reference diode, fell at 44 to 51 ms. The bench now steps its loads from 66 ms, after the 60 ms bound on pre.
 
 ## Leakage at the 5 Hz setting
 
-At 70 C with iref set for 5 Hz (I0 near 58 pA at 27 C) the ac5 bench finds f0 at 3.7 to 3.9 Hz and the BP gain at -0.9 to -2.1 dB, with Q at 1.81 to 1.95 (sign-off run). The Q row holds, but f0 and gain move more than at 13 Hz. Junction leakage of the 32 um units, with four times the drain perimeter of the 8 um ones, is the likely cause; it has not been separated in a run.
+The previous landing's notes named junction leakage of the 32 um units as the likely cause of f0 at 3.7 to 3.9 Hz at the 5 Hz setting at 70 C. The held-line runs above show that the line DC error was the main cause: at the unloaded lines' levels f0 there was 4.99 Hz. With the lines rebuilt the tuning law at 70 C still missed by -7.0, -6.4 and -8.2% (ac5 bench at tt, ss_cold and ff_hot, 70 C, extracted integrator), while at 27 C it was +0.4%. f0 behaved as I0 less a fixed 7 to 9 pA.
+
+Test decks outside CI (tt, 70 C, schematic integrator) zeroed the junction areas of chosen devices, held the lines at an ideal unit's level and read each device's current against iref. They put 5.3 of the 6.9 points on junction leakage. The vbn replicas and their cascode lose 3.4 pA a unit to their own drains, so every unit runs at 0.962 I0 against 0.989 at 13 Hz (5.0 points alone). The cosh cells' cascode nodes add 9 pA to the denominator (4.5 points alone). The vbp follower's and the multiplier's junctions offset 2.2 and 1.5 points, and the reference chain, the mirrors, vqf, the precharge switch and xrs add under 0.2 point each. The other 1.6 points are no leakage: at 70 C and 5 Hz the n units' vgs, which is also the splitter diodes' vds, falls to 0.139 V (4.7 UT), and the diodes' drain term takes 1.3% of the multiplier's gain against 0.3% at 13 Hz.
+
+The fix is a leakage replica on pm, the n+ junctions of 2.75 unit drains with the gate off, which adds to I0 about 7.6 pA at 70 C and 80 times less at 27 C. Its size was swept at tt, 70 C (2, 2.5 and 3 unit drains gave -1.6, -0.3 and +1.0%) and set between the corners. The tuning law is now +0.28, +0.83 and -0.70% at 70 C and f0 at the 5 Hz setting 5.08, 4.60 and 5.63 Hz (ac5 bench, signoff sim, extracted integrator). The 27 C figures do not move. At ff_hot f0 at the 5 Hz setting is above the 5.5 Hz goal, because leakage had held ff_hot's f0 at 70 C down by 4.5%. The corners' own f0 spread, 11.86 to 14.74 Hz at the 13 Hz setting at 70 C, is a ratio of 1.24, wider than the goal's 5.5/4.5 = 1.22, so no centring of C meets that goal at every corner untrimmed. It stays on the pending list with its figure.
 
 ## The model and where its parameters come from
 
@@ -246,13 +346,26 @@ The model's Q is 1.87 to 1.91 against the transistors' 1.93 to 1.97 (make model 
 
 The integrator bench holds vout 35, 70 and 100 mV either side of vq and reads the unity-gain frequency through the expander. A cosh cell that follows the sinh cells' law would keep it flat, apart from the n and p slopes' difference. At tt it falls to 0.903 of its value at vq at 100 mV below and rises to 1.027 above; at ff_hot it falls to 0.794 below (model bench). Three parameters of the cosh cell fit it within 0.07% rms at tt, but at ff_hot the drop at 100 mV below vq is steeper than a pair of exponentials follows, and a fit over all six states missed by 3.05% rms, which stopped the model bench there. The law is now fitted within 70 mV of vq, where the full-scale states stay, and misses by 0.70% rms at ff_hot.
 
-## Model IMD3 below the transistors'
+## Model IMD3 against the transistors'
 
-The model's IMD3 is 0.04 to 0.10% at m = 0.47, where the transistors give 0.49 to 1.06%, and its IMD2 1.5 to 4.3 times below theirs (make model run against the make corners sweep). A scratch copy of the two-tone bench that also saved the compressed nodes and the bias lines (tt and ff_hot, m = 0.47 at 27 C) shows where the products come from. Read through the fitted unit law, the compressor node carries 0.07 to 0.10% IMD3, so the input is clean, while the summer node carries 0.58 to 0.67% and the band-pass state 0.40 to 0.63%, so the products arise inside the loop. The lines are not still: vbp moves 150 to 200 uV at the tones and 170 to 230 uV at f1 + f2, and vkn 190 to 240 uV at f1 + f2, against about 35 mV of UT. Every unit whose source sits on a line takes that movement into its current, about 0.6%, and the line's component at 2 f1 and f1 + f2 mixes with the tones onto 2 f1 - f2 and 2 f2 - f1. The model holds the lines still, so it has none of this.
+In the previous landing the model's IMD3 was 0.04 to 0.10% at m = 0.47, where the transistors gave 0.49 to 1.06%. A scratch copy of the two-tone bench that saved the compressed nodes and the lines showed the lines moving 150 to 240 uV with the tones, which the model holds still. With the lines rebuilt and the n units at 16/4, the model and the transistors now agree within 25% at ff_hot over the whole sweep (0.34 against 0.27% at m = 1.00), while at ss_cold and tt the model gives 0.43 and 0.24 times the transistors' figure at m = 1.40 and less at lower levels (make model run against the make corners sweep, doc/model.md). The ideal-block runs above name the remaining cause: the units' drain conductance, which the model's cell laws do not hold. It is smaller at l = 4 um but not gone, and it weighs most where the n units have the least vds. Linearity figures come from the transistors.
 
-Two additions to the model were tried, each with its effect on IMD3 at m = 0.47 and tt. The summer node's pole (CNODE_BP, 0.88 pF) moved it from 0.059 to 0.063% (scratch model run), and ten times that node only to 0.26%. The cosh cell's own law, which follows the integrator's gain at held states, left it at 0.043% while IMD2 stayed near 0.35% (make model run). Neither is the mechanism. Modelling the lines needs each line's impedance from the bias bench and each node's share of each line's current, which the model does not have yet. For the design, the same reading says that stiffer lines, not the cells' laws, are the way to a higher full scale and so to the snr row.
+## Mismatch spread
 
-## Release run
+The plan budgets sigma(f0)/f0 at 2%, sigma(Q)/Q at 3%, sigma of the BP gain at 0.2 dB and sigma of the f0 ratio at 2%. The previous landing's 20 samples gave 6.8%, 6.3%, 0.23 dB and 1.3%. The source was found by sensitivity: in a copy of signoff's tt deck each of 262 conducting devices in turn had its threshold moved by 1 mV through its delvto, and the change of f0, Q and gain was scaled by the kit's threshold sigma for that device (3.36 mV um for the nfet, 5.86 mV um for the pfet, over the root of its area) and summed in quadrature by block. Read with the threshold draws of the 20 samples, this linear sum predicts every sample's f0, Q, gain and ratio with a correlation of 0.997 or better.
 
-`signoff run signoff/rutin.toml --release` was run once, after the sign-off run that the datasheet quotes. Its last line reads "SIGNOFF FAIL rutin (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt". The lock, goals (25 of 25) and faults (2 of 2) checks passed, and the spec check passed 16 of its 17 items. The one that failed is snr, at 44.7 dB at ff_hot against 50 dB, because a release allows no pending row and the snr row is not marked out of reach in the lock. Every figure of that run equals the sign-off run's, so the datasheet stands as generated.
+| Block | f0 | Q | gain | ratio |
+|---|---|---|---|---|
+| bias: vbn and vbp followers' replicas and sinks | 1.89% | 1.30% | 0.015 dB | 0.11% |
+| bias: reference diode and range copies (8/8) | 1.51% | 0.00% | 0.001 dB | 1.03% |
+| bias: master diode and I0 sources | 1.06% | 0.61% | 0.006 dB | 0.19% |
+| bias: K followers and K banks | 0.01% | 1.51% | 0.010 dB | 0.01% |
+| integrators: multipliers/dividers | 2.89% | 3.12% | 0.031 dB | 0.33% |
+| integrators: cosh cells and sinh pairs | 1.73% | 1.90% | 0.015 dB | 0.13% |
+| summer | 1.18% | 2.22% | 0.232 dB | 0.10% |
+| compressor and BP expander | 0.03% | 0.04% | 0.217 dB | 0.04% |
+| total | 4.44% | 4.74% | 0.322 dB | 1.12% |
 
+The bias block's mirrors can grow freely, but 65% of the f0 variance comes from units inside the loop, mostly the 32/1 p units. The reference diode and its range copies went from 8/8 to 16/16, which took sigma(f0)/f0 from 4.33 to 3.70% and the ratio's from 1.31 to 0.77% on the same 20 samples (ac bench, signoff sim, extracted integrator). Enlarging every mirror's long half four times was tried too and not kept: the master node pm then started 1.56 V up at power-up, I0 took 150 ms to bring it down, pre fell first and the integrators latched 0.25 to 0.39 V below vq (startup bench at tt).
+
+Meeting 2% on f0 needs the loop's units five to six times larger at the same W/L. Each loop node carries 1.02 pF of unit gates today, and with the wiring the in-loop sum is 0.037 of C, the plan's budget. Five times the units would make it about 0.16 of C, which the K pair would have to absorb as a 20 to 25% wider device, with Q following the gates' capacitance over the corners and RANGE=1. Holding 0.037 instead needs C and I0 five times larger, about 100 nW against the 50 nW row. Neither was taken. The gain spread comes from the BP expander, the compressor and S+ pair and the K pair; four times their area would give about 0.21 dB. The make corners mismatch run gives sigma(f0)/f0 3.7%, sigma(Q)/Q 5.2%, sigma(gain) 0.30 dB and sigma(ratio)/ratio 0.77%, and the gain over the samples is -0.59 to +0.58 dB, centred since the K pair went from 5 to 8% wide, which set Q at 1.98 to 2.05 and the gain at -0.13 to -0.06 dB at the corners (ac bench, extracted integrator).
