@@ -12,8 +12,9 @@ vrange range 0 {rng*vdd}
 vk2 k2 0 0
 vk1 k1 0 {vdd}
 vk0 k0 0 0
+een en 0 vdd 0 1
 ehalf half 0 vdd 0 0.5
-xdut vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+xdut vdd 0 iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * filter loads: n halves cascoded at vcn, p halves folded into diodes on vbn or vkn
 * the bulk loads take their gates from vq through 1 ms, as the cells' compressed nodes

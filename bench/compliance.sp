@@ -13,6 +13,7 @@ vrange range 0 {range_level*vdd}
 vk2 k2 0 {k2_level*vdd}
 vk1 k1 0 {k1_level*vdd}
 vk0 k0 0 {k0_level*vdd}
+ven en 0 {vdd}
 
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
 
@@ -22,7 +23,7 @@ bsig rest src i = {iref27}*(temper+273.15)/300.15
 vsrc src iin 0
 rsrc iin rest 10G
 
-xdut vdd 0 iin iref range k2 k1 k0 ilp ihp ibp inotch iap rutin_filter
+xdut vdd 0 iin iref range k2 k1 k0 en ilp ihp ibp inotch iap rutin_filter
 
 * next stages, the low-pass pin walked slowly from vdd/2 up to vdd, back, and down to 0;
 * the half second at vdd/2 lets the output stage recover from saturation

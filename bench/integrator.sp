@@ -17,10 +17,11 @@ vrange range 0 0
 vk2 k2 0 0
 vk1 k1 0 {vdd}
 vk0 k0 0 0
+ven en 0 {vdd}
 
 * ptat reference
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
-xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+xbias vdd 0 iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * The compressed nodes carry UT of unlike n and p halves, so a ratio of their voltages
 * has no current scale. A compressor at the input and an expander at the output run their

@@ -17,8 +17,9 @@ vrange range 0 0
 vk2 k2 0 0
 vk1 k1 0 {vdd}
 vk0 k0 0 0
+ven en 0 {vdd}
 bref vdd iref i={iref27}*(temper+273.15)/300.15
-xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+xbias vdd 0 iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * source: 10 GOhm returned to the input rest level, with its capacitance
 iin 0 iin pwl(0 0 1m 0 1.01m {istep})

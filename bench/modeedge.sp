@@ -22,6 +22,7 @@ vrange range 0 dc 0 pwl(0 0 {t4} 0 {t4+tr} {vdd} {t5} {vdd} {t5+tr} 0)
 vk2 k2 0 dc 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 vk1 k1 0 dc {vdd} pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t3} 0 {t3+tr} {vdd})
 vk0 k0 0 dc 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+ven en 0 {vdd}
 
 * ptat reference, its current read back for the settling band
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
@@ -32,7 +33,7 @@ isig rest src dc 0
 vsrc src iin 0
 rsrc iin rest 10G
 
-xdut vdd 0 iin iref range k2 k1 k0 ilp ihp ibp inotch iap rutin_filter
+xdut vdd 0 iin iref range k2 k1 k0 en ilp ihp ibp inotch iap rutin_filter
 
 * supply current as a voltage through 1 ms, for the guard below: the pins' edges draw
 * microsecond spikes that must not trip it

@@ -16,6 +16,7 @@ vrange range 0 {range_level*vdd}
 vk2 k2 0 {k2_level*vdd}
 vk1 k1 0 {k1_level*vdd}
 vk0 k0 0 {k0_level*vdd}
+ven en 0 {vdd}
 
 * ptat reference, drawn from vdd so that its power counts
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
@@ -26,7 +27,7 @@ isig rest src dc 0
 vsrc src iin 0
 rsrc iin rest 10G
 
-xdut vdd 0 iin iref range k2 k1 k0 ilp ihp ibp inotch iap rutin_filter
+xdut vdd 0 iin iref range k2 k1 k0 en ilp ihp ibp inotch iap rutin_filter
 
 * next stages
 vlp ilp 0 {vdd/2}

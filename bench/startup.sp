@@ -18,6 +18,7 @@ erange range 0 vdd 0 {range_level}
 ek2 k2 0 vdd 0 {k2_level}
 ek1 k1 0 vdd 0 {k1_level}
 ek0 k0 0 vdd 0 {k0_level}
+een en 0 vdd 0 1
 
 * ptat reference, its current read back for the settling band
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
@@ -28,7 +29,7 @@ isig rest src dc 0
 vsrc src iin 0
 rsrc iin rest 10G
 
-xdut vdd 0 iin iref range k2 k1 k0 ilp ihp ibp inotch iap rutin_filter
+xdut vdd 0 iin iref range k2 k1 k0 en ilp ihp ibp inotch iap rutin_filter
 
 * next stages, powered with the filter from the same ramp
 vlp ilp 0 dc {vdd/2} pwl(0 0 10u {vdd/2})

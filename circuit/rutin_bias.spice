@@ -1,4 +1,4 @@
-.subckt rutin_bias vdd vss iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre
+.subckt rutin_bias vdd vss iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre
 * reference diode, self-cascoded
 * lower half 16/16: at 8/8 its offset, and its copy's, each spread f0 by 1%
 * upper half 32 times its w/l so the lower one sits near 70 mV and every copy sees the

@@ -9,8 +9,8 @@
 .include rutin_integrator.spice
 .include rutin_expander.spice
 .include rutin_expander_neg.spice
-.subckt rutin_filter vdd vss iin iref range k2 k1 k0 ilp ihp ibp inotch iap
-xbias vdd vss iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+.subckt rutin_filter vdd vss iin iref range k2 k1 k0 en ilp ihp ibp inotch iap
+xbias vdd vss iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * signal path, iin is the compressed input node
 xcomp iin vbn vbp vss rutin_compressor

@@ -14,10 +14,11 @@ vrange range 0 {range_level*vdd}
 vk2 k2 0 0
 vk1 k1 0 {vdd}
 vk0 k0 0 0
+ven en 0 {vdd}
 
 vref vdd vri 0
 bref vri iref i = {iref27}*(temper+273.15)/300.15
-xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+xbias vdd 0 iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * unit readers on each line, gates at vq and drains at the cells' levels:
 * n units cascoded at vcn into vdd/2, p units into n diodes as in the expanders

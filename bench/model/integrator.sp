@@ -18,9 +18,10 @@ vrange range 0 0
 vk2 k2 0 0
 vk1 k1 0 {vdd}
 vk0 k0 0 0
+ven en 0 {vdd}
 
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
-xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+xbias vdd 0 iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * compressor in, expander out, as in the integrator's own sign-off bench
 iac 0 vin dc 0 ac 2

@@ -16,11 +16,12 @@ vrange range 0 0
 vk2 k2 0 0
 vk1 k1 0 {vdd}
 vk0 k0 0 0
+ven en 0 {vdd}
 
 * ptat reference, its current read in vref
 vref vdd vri 0
 bref vri iref i = {iref27}*(temper+273.15)/300.15
-xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+xbias vdd 0 iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * the compressor's node also drives the summer's S+ gates, which draw no current
 * drive swept on a log scale, as the law is a logarithm: u = +-1 gives +-32 I0, u = +-0.05 about 0.02 I0

@@ -21,9 +21,10 @@ vrange range 0 0
 vk2 k2 0 {k2_level*vdd}
 vk1 k1 0 {k1_level*vdd}
 vk0 k0 0 {k0_level*vdd}
+ven en 0 {vdd}
 
 bref vdd iref i = {iref27}*(temper+273.15)/300.15
-xbias vdd 0 iref range k2 k1 k0 vq vbn vbp vkn vkp vcn pre rutin_bias
+xbias vdd 0 iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre rutin_bias
 
 * each input from a compressor like the filter's, so that s(v) = i/2 there
 iin 0 vin dc 0 ac {drive_in}

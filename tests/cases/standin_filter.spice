@@ -2,7 +2,7 @@
 rline a b 1e13
 .ends standin_line_noise
 
-.subckt rutin_filter vdd vss iin iref range k2 k1 k0 ilp ihp ibp inotch iap
+.subckt rutin_filter vdd vss iin iref range k2 k1 k0 en ilp ihp ibp inotch iap
 * behavioural biquad for the benches' own tests, never a design view
 * a state v - vq carries its current as 0.1 mV per pA
 .param rstate=1e8 cint=100p rin=120Meg
