@@ -1,16 +1,20 @@
 .subckt rutin_bias vdd vss iref range k2 k1 k0 en vq vbn vbp vkn vkp vcn pre
+* reference input, opened while en is low so the reference source draws nothing
+xen iref en ir vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
+xenr ir enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+
 * reference diode, self-cascoded
 * lower half 16/16: at 8/8 its offset, and its copy's, each spread f0 by 1%
 * upper half 32 times its w/l so the lower one sits near 70 mV and every copy sees the
 * same drain voltage
-xra ia iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=9.28 as=9.28 pd=33.16 ps=33.16
-xrb iref iref ia vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=34.32 ps=34.32
+xra ia ir vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=9.28 as=9.28 pd=33.16 ps=33.16
+xrb ir ir ia vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
 * range copies, one unit always, nine more at range=1
-xr0a ra0 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=9.28 as=9.28 pd=33.16 ps=33.16
-xr0b pm iref ra0 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=34.32 ps=34.32
-xr1a ra1 iref vss vss sky130_fd_pr__nfet_01v8 w=144 l=16 nf=9 ad=83.52 as=83.52 pd=289.16 ps=289.16
-xr1b rb1 iref ra1 vss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=18 ad=83.52 as=83.52 pd=308.9 ps=308.9
+xr0a ra0 ir vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=9.28 as=9.28 pd=33.16 ps=33.16
+xr0b pm ir ra0 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=34.32 ps=34.32
+xr1a ra1 ir vss vss sky130_fd_pr__nfet_01v8 w=144 l=16 nf=9 ad=83.52 as=83.52 pd=289.16 ps=289.16
+xr1b rb1 ir ra1 vss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=18 ad=83.52 as=83.52 pd=308.9 ps=308.9
 * pfet switch: an nfet there sits a body-raised threshold below pm, and Newton could not
 * find the range=1 operating point through it
 xrs rb1 rangeb pm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
@@ -18,6 +22,8 @@ xrs rb1 rangeb pm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=2.32 as=2.32 pd=9.1
 * master diode, six i0/6 fingers like the k units
 xpma pa pm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=8 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
 xpmb pm pm pa vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
+* mirror off with en low
+xenm pm en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 * pm starts below its final level at power-up, so the diode settles it at its own current.
 * pulled down from vdd by I0 alone, the mirror's gate charge took 30 ms.
 xcm pm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -47,7 +53,7 @@ xgb gr pm gx vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.
 * 10 pF
 xcf vqf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * bypass while pre is high and after every mode edge
-xos vdd vss range k2 k1 k0 pre iref byp rutin_oneshot
+xos vdd vss range k2 k1 k0 pre ir byp rutin_oneshot
 xbyp vqf byp vq vq sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * i0 diode for the followers' level shifters
@@ -169,7 +175,7 @@ xqs1 gk k0b kz1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xqs2 gk k1b kz2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xqs4 gk k2b kz4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
-* code and range inverters, l=1 for low leakage
+* code, range and enable inverters, l=1 for low leakage
 xirn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xirp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xi0n k0b k0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
@@ -178,12 +184,15 @@ xi1n k1b k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xi1p k1b k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xi2n k2b k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xi2p k2b k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
-* precharge timer
-* t rides up with vdd on its capacitor, then iref/4 discharges 0.69 pF in about 33 ms;
-* l=16 like the reference diode, so the copy holds at every corner
+* precharge timer and restore
+* t is held at vdd while en is low, after a range edge and while a line is overloaded, then
+* a copy of the mirror's own I0 discharges 0.69 pF, so pre cannot fall before the mirror conducts
 xct t vdd sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-xtd t iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* I0/4, 33 ms at range=0 and 3.3 ms at range=1, where every loop is ten times faster
+xtd t nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * first stage limited to I0/6, so the slow ramp on t draws no crossover current
 xtn u t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xtp u pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
@@ -192,4 +201,28 @@ xtf t u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xtu u pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xon pre u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xop pre u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+
+* drivers off with en low, so the lines float and no half conducts
+xedn dn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xefn fn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xedk dk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xefk fk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xegp gp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xegk gk en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+
+* restart = not en, or a range edge, or an overload
+xr1 r1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xr2 r2 rng r1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xr3 rsb ovl r2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xr4 rsb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xr5 rsb rng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xr6 rsb ovl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xr7 rs rsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xr8 rs rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+* both overpower the latch's minimum keepers
+xrt t rsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+xru u rs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+
+xtie1 rng vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xtie2 ovl vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 .ends rutin_bias

@@ -152,6 +152,24 @@ def full_scale():
     return float(match[1])
 
 
+def value_at(path, name, where):
+    """A row's figure at one corner from signoff's spec/values.csv."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    reader = list(csv.DictReader(lines))
+    if not reader or list(reader[0].keys())[:3] != ["row", "where", "value"]:
+        raise MeasureError(f"{path}: expected the columns row,where,value")
+    found = [row["value"] for row in reader if row["row"] == name and row["where"] == where]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} values of {name} at {where}, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} at {where} is '{found[0]}', not a number") from None
+
+
 def when(path):
     return time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(Path(path).stat().st_mtime))
 
@@ -168,6 +186,8 @@ def build(options):
         raise MeasureError("the model and transistor level sweeps share no point")
     imd3_ratio = [float(theirs[key]["imd3_pct"]) / float(ours[key]["imd3_pct"]) for key in shared]
     imd2_ratio = [float(theirs[key]["imd2_pct"]) / float(ours[key]["imd2_pct"]) for key in shared]
+    values = options.filter_run / "spec" / "values.csv"
+    f0_typ, power_typ = value_at(values, "f0", "tt"), value_at(values, "power", "tt")
     pins = compliance_runs(options.compliance)
     top_hz, top = top_of_band(options.compliance.parent)
     low, high = compliance(pins)
@@ -185,7 +205,8 @@ def build(options):
         "RUTIN is a class-AB sinh-domain universal biquad on SKY130 for the EEG channel of a wearable monitor chip. "
         "One companding filter gives low-pass, high-pass, band-pass, notch and all-pass current outputs. "
         "The bias current I0 sets the pole frequency and the weight K sets Q = 1/K. "
-        "At I0 = 150 pA and K = 0.5 the band-pass sits near 12.7 Hz with Q near 2, for about 21 nW. "
+        f"At I0 = 150 pA and K = 0.5 the band-pass sits at {f0_typ:.1f} Hz at tt with Q near 2, for {power_typ:.1f} nW "
+        "(sign-off run below). "
         "Every figure here is untrimmed. The noise figures are estimates from .noise at the quiescent point, "
         "because ngspice has no large-signal noise analysis. The IP holds no logic: K and RANGE are static pins, "
         "so there is no logic bench or flow.",
@@ -251,8 +272,9 @@ def build(options):
         "",
         "The model follows the transistors' f0, Q and RANGE ratio, but not their distortion: "
         f"its IMD3 is {min(imd3_ratio):.0f} to {max(imd3_ratio):.0f} times and its IMD2 {min(imd2_ratio):.1f} to "
-        f"{max(imd2_ratio):.1f} times below the transistors' over the {len(shared)} shared points, because the bias lines move with the signal in "
-        "the circuit and stand still in the model. Use the transistors' figures for linearity. The sweep is tabled in the "
+        f"{max(imd2_ratio):.1f} times below the transistors' over the {len(shared)} shared points. The design notes, "
+        "\"Model IMD3 against the transistors'\", give the cause as the runs found it. Use the transistors' figures for "
+        "linearity. The sweep is tabled in the "
         "model record (Model runs) and drawn on the level curve below.",
         "",
         "## Curves",

@@ -13,26 +13,31 @@ MAX_OFFSET_V = 20e-3
 STOP_S = 0.8
 
 
-def measure():
-    quiescent = records.read_point(records.bench_file("startup_op.txt"), [*OUTPUTS, "iref"])
-    record = records.read_columns(records.bench_file("startup_tran.txt"), [*OUTPUTS, "offset_bp", "offset_lp"], scale="time", until=STOP_S)
+def settling_figures(op_name, tran_name, start, stop):
+    """Settling of every output from start to its quiescent current, and the integrators' offsets at the end."""
+    quiescent = records.read_point(records.bench_file(op_name), [*OUTPUTS, "iref"])
+    record = records.read_columns(records.bench_file(tran_name), [*OUTPUTS, "offset_bp", "offset_lp"], scale="time", until=stop)
     time = record["time"]
 
     # quiescent currents come from a converged operating point, never from the record's end
     band = BAND_OF_I0 * abs(quiescent["iref"])
-    settle = settling.worst_settling_time(time, [record[name] for name in OUTPUTS], [quiescent[name] for name in OUTPUTS], band, time[0])
+    settle = settling.worst_settling_time(time, [record[name] for name in OUTPUTS], [quiescent[name] for name in OUTPUTS], band, start)
     end_offsets = (record["offset_bp"][-1], record["offset_lp"][-1])
     offsets_ok = all(abs(offset) <= MAX_OFFSET_V for offset in end_offsets)
 
     # a hung integrator or an output that never settles reports the whole record
     started = settle is not None and offsets_ok
     return {
-        "settle_ms": 1e3 * (settle if started else time[-1] - time[0]),
+        "settle_ms": 1e3 * (settle if started else time[-1] - start),
         "settled": float(settle is not None),
         "offsets_ok": float(offsets_ok),
         "end_offset_bp_mv": 1e3 * end_offsets[0],
         "end_offset_lp_mv": 1e3 * end_offsets[1],
     }
+
+
+def measure():
+    return settling_figures("startup_op.txt", "startup_tran.txt", 0.0, STOP_S)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,8 @@ INTEGRATOR_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | 
 |---|---|---|---|---|---|---|---|
 | unity-gain frequency of the extracted integrator, which sets the band-pass f0 | at least 9.1, at most 16.9 | 11.555 | Hz | ss_cold | 11.555 | 13.483 | met |
 """
+# the tt figures stand after another corner's, so that the reader picks by corner, not by place
+VALUES = "row,where,value,unit,netlist\nf0,ss_cold,11.402,Hz,schematic\nf0,tt,12.953,Hz,schematic\npower,tt,24.81,nW,schematic\n"
 AGREEMENT = "# generated\ncorner,model_f0_hz,transistor_f0_hz,f0_error_pct,model_q,transistor_q,model_range_ratio,transistor_range_ratio\ntt,12.86,12.70,1.2,1.89,1.96,9.75,9.78\n"
 
 
@@ -22,6 +24,7 @@ def inputs(tmp_path):
     for run in ("rutin", "integrator"):
         (tmp_path / run / "spec").mkdir(parents=True)
         (tmp_path / run / "spec" / "table.md").write_text(TABLE if run == "rutin" else INTEGRATOR_TABLE)
+    (tmp_path / "rutin" / "spec" / "values.csv").write_text(VALUES)
     for corner, low, high in (("tt", 0.41, 1.67), ("ss_cold", 0.44, 1.51)):
         (tmp_path / "compliance" / corner).mkdir(parents=True)
         (tmp_path / "compliance" / corner / "run.log").write_text(f"pin_low_v = {low}\npin_high_v = {high}\n")
@@ -52,6 +55,7 @@ def test_datasheet_quotes_the_run(tmp_path):
     assert "| ilp ihp ibp inotch iap | current outputs | 0.44 to 1.51 V |" in text
     assert "IMD3 is 5 to 10 times and its IMD2 2.0 to 3.0 times below" in text
     assert "150 pA rms" in text
+    assert "sits at 13.0 Hz at tt with Q near 2, for 24.8 nW" in text
     first = np.geomspace(0.5, 500, 301)[np.geomspace(0.5, 500, 301) >= 200][0]
     assert f"the all-pass output is 1 dB down from {first:.0f} Hz" in text
     assert "| extracted integrator | sign-off, integrator | met |" in text
@@ -69,6 +73,14 @@ def test_datasheet_fails_on_missing_or_garbled_records(tmp_path, capsys):
     (tmp_path / "third" / "rutin" / "spec" / "table.md").write_text(TABLE.replace("| Row |", "| Name |"))
     assert datasheet.main(arguments) == 1
     assert not (tmp_path / "third" / "datasheet.md").exists()
+    arguments = inputs(tmp_path / "fourth")
+    (tmp_path / "fourth" / "rutin" / "spec" / "values.csv").write_text(VALUES.replace("power,tt,24.81", "power,tt,x"))
+    assert datasheet.main(arguments) == 1
+    assert "not a number" in capsys.readouterr().err
+    arguments = inputs(tmp_path / "fifth")
+    (tmp_path / "fifth" / "rutin" / "spec" / "values.csv").write_text(VALUES.replace("f0,tt", "f0,ff_hot"))
+    assert datasheet.main(arguments) == 1
+    assert "0 values of f0 at tt" in capsys.readouterr().err
 
 
 def test_transistor_points_of_the_corner_record(tmp_path):

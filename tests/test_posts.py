@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, noise_summary, run_post, uneven_time, write_wrdata
-from measure import MeasureError, function, startup, step, twotone, twotone_r1
+from measure import MeasureError, enable, function, startup, step, twotone, twotone_r1
 
 F0, Q = 12.2, 2.1
 SWEEP = np.logspace(0, np.log10(2000), 1652)
@@ -182,17 +182,19 @@ def test_step_that_rings_on_reports_the_record(run_folder):
     assert figures["settle_ms"] == pytest.approx(1400, abs=0.6)
 
 
-def write_startup_run(folder, slow="lp", end_offset=1e-3):
-    time = uneven_time(0.8)
+def write_startup_run(folder, slow="lp", end_offset=1e-3, bench="startup", start=0.0, stop=0.8):
+    """A start-up record from start on; before it every output sits at a tenth of a nA off."""
+    time = uneven_time(stop)
     quiescent = {"lp": 2e-12, "hp": -1e-12, "bp": 0.5e-12, "notch": 1e-12, "ap": 1.5e-12}
-    write_wrdata(folder / "startup_op.txt", {"vdd": 1.8, **quiescent, "iref": 150e-12})
+    write_wrdata(folder / f"{bench}_op.txt", {"vdd": 1.8, **quiescent, "iref": 150e-12})
     columns = {"time": time}
+    since = np.clip(time - start, 0, None)
     for name, level in quiescent.items():
         amplitude, tau = (2e-9, 0.05) if name == slow else (1e-9, 0.03)
-        columns[name] = level + amplitude * np.exp(-time / tau)
-    columns["offset_bp"] = end_offset + 0.4 * np.exp(-time / 0.01)
-    columns["offset_lp"] = 0.4 * np.exp(-time / 0.01)
-    write_wrdata(folder / "startup_tran.txt", columns)
+        columns[name] = np.where(time < start, level + 1e-10, level + amplitude * np.exp(-since / tau))
+    columns["offset_bp"] = end_offset + 0.4 * np.exp(-since / 0.01)
+    columns["offset_lp"] = 0.4 * np.exp(-since / 0.01)
+    write_wrdata(folder / f"{bench}_tran.txt", columns)
     return time[0]
 
 
@@ -210,6 +212,27 @@ def test_startup_with_a_hung_integrator_reports_the_record(run_folder):
     assert figures["settle_ms"] == pytest.approx(800, abs=0.01)
     assert figures["offsets_ok"] == 0
     assert figures["end_offset_bp_mv"] == pytest.approx(25, abs=0.01)
+
+
+@pytest.mark.parametrize("slow", ["lp", "ap"])
+def test_enable_counts_from_the_enable_edge(run_folder, slow):
+    write_startup_run(run_folder, slow, bench="enable", start=enable.ENABLE_S, stop=enable.STOP_S)
+    figures = enable.measure()
+    assert figures["settle_ms"] == pytest.approx(1e3 * 0.05 * np.log(2e-9 / 3e-12), abs=0.6)
+    assert figures["settled"] == 1 and figures["offsets_ok"] == 1
+
+
+def test_enable_with_a_hung_integrator_reports_the_record(run_folder):
+    write_startup_run(run_folder, end_offset=25e-3, bench="enable", start=enable.ENABLE_S, stop=enable.STOP_S)
+    figures = enable.measure()
+    assert figures["settle_ms"] == pytest.approx(1e3 * (enable.STOP_S - enable.ENABLE_S), abs=0.01)
+    assert figures["offsets_ok"] == 0
+
+
+def test_enable_fails_on_a_record_cut_short(run_folder):
+    write_startup_run(run_folder, bench="enable", start=enable.ENABLE_S, stop=0.4)
+    with pytest.raises(MeasureError):
+        enable.measure()
 
 
 def test_post_prints_each_figure_once(tmp_path):
