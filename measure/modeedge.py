@@ -43,13 +43,13 @@ def states(record):
     return bits["range"], 4 * bits["k2"] + 2 * bits["k1"] + bits["k0"]
 
 
-def edges(time, range_bit, code, tripped=False):
-    """Time of each change of state, which must step through the plan's states, or a part of them
-    that ends in the state where the oscillation guard stopped the run."""
+def edges(time, range_bit, code, plan, tripped=False):
+    """Time of each change of state, which must step through plan, or a part of it that ends in
+    the state where the oscillation guard stopped the run."""
     changed = np.nonzero((np.diff(range_bit) != 0) | (np.diff(code) != 0))[0] + 1
     found = [(int(range_bit[0]), int(code[0]))] + [(int(range_bit[i]), int(code[i])) for i in changed]
-    if found != STATES and not (tripped and 1 < len(found) < len(STATES) and found == STATES[:len(found)]):
-        raise MeasureError(f"the pins step through (range, code) {found}, expected {STATES}")
+    if found != plan and not (tripped and 1 < len(found) < len(plan) and found == plan[:len(found)]):
+        raise MeasureError(f"the pins step through (range, code) {found}, expected {plan}")
     return time[changed]
 
 
@@ -67,26 +67,38 @@ def interval_settling(time, signals, band):
     return settle
 
 
-def measure():
-    iref = abs(records.read_point(records.bench_file("modeedge_op.txt"), [*OUTPUTS, "iref"])["iref"])
-    record = records.read_columns(records.bench_file("modeedge_tran.txt"), [*OUTPUTS, *PINS, "supply_guard"], scale="time")
-    time = record["time"]
+def guard_stopped(time, guard, stop, trip):
+    """Whether the deck's supply guard stopped the transient; a record cut short without it is refused."""
+    if time[-1] >= stop * (1 - 1e-6):
+        return False
+    if guard[-1] <= trip:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before the analysis' stop at {stop:g} s")
+    return True
+
+
+def settle_edges(record, iref, plan, names, edges_s, stop_s, trip_a, leads_s=None):
+    """{settle_NAME_ms: each edge's settling, settle_worst_ms, edges_settled} of a record whose pins
+    step through plan, the (range, K code) before the first edge and after each one.
+
+    edges_s are the planned starts of the edges' ramps and leads_s the time from each start to
+    the pins' half swing, where the record finds the edge; the outputs move from the start.
+    The edge in whose interval the supply guard stopped the run reports its whole planned
+    interval; the edges that never came have no figure.
+    """
+    leads_s = np.zeros(len(edges_s)) if leads_s is None else np.asarray(leads_s, float)
     if iref == 0:
         raise MeasureError("the reference current is zero, so the band is empty")
-
-    # a record that ends early is cut short, unless the deck's oscillation guard stopped it
-    tripped = time[-1] < STOP_S * (1 - 1e-6)
-    if tripped and record["supply_guard"][-1] <= GUARD_TRIP_A:
-        raise MeasureError(f"the record ends at {time[-1]:g} s, before the analysis' stop at {STOP_S:g} s")
+    time = record["time"]
+    tripped = guard_stopped(time, record["supply_guard"], stop_s, trip_a)
     range_bit, code = states(record)
-    starts = edges(time, range_bit, code, tripped)
-    stops = np.append(starts[1:] - GUARD_S, time[-1])
+    starts = edges(time, range_bit, code, plan, tripped)
+    stops = np.append(starts[1:] - GUARD_S - leads_s[1 : len(starts)], time[-1])
+    ends = np.append(np.asarray(edges_s[1:], float) - GUARD_S, stop_s)
     figures, settled = {}, 0
-    for number, (name, start, stop, (level, _)) in enumerate(zip(NAMES, starts, stops, STATES[1:])):
+    for number, (name, start, stop, (level, _)) in enumerate(zip(names, starts, stops, plan[1:])):
         if tripped and number == len(starts) - 1:
             # the loop left its operating point here, so this edge never settled in its interval
-            end = EDGES_S[number + 1] if number + 1 < len(EDGES_S) else STOP_S
-            figures[f"settle_{name}_ms"] = 1e3 * (end - GUARD_S - start)
+            figures[f"settle_{name}_ms"] = 1e3 * (ends[number] - edges_s[number] - leads_s[number])
             continue
         inside = (time >= start) & (time <= stop)
         if np.count_nonzero(inside) < 10:
@@ -99,6 +111,12 @@ def measure():
     figures["settle_worst_ms"] = max(figures.values())
     figures["edges_settled"] = float(settled)
     return figures
+
+
+def measure():
+    iref = abs(records.read_point(records.bench_file("modeedge_op.txt"), [*OUTPUTS, "iref"])["iref"])
+    record = records.read_columns(records.bench_file("modeedge_tran.txt"), [*OUTPUTS, *PINS, "supply_guard"], scale="time")
+    return settle_edges(record, iref, STATES, NAMES, EDGES_S, STOP_S, GUARD_TRIP_A)
 
 
 if __name__ == "__main__":

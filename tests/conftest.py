@@ -53,3 +53,29 @@ def run_post(module, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment, capture_output=True, text=True)
 
+
+
+def damage_record(record, damage, short_after=None):
+    """A wrdata record as a failed run leaves it: missing, cut in a line, garbled, or short (stopped after short_after s)."""
+    text = record.read_text()
+    lines = text.split("\n")
+    if damage == "missing":
+        record.unlink()
+    elif damage == "cut":
+        record.write_text(text[: len(text) // 2 - 7])
+    elif damage == "garbled":
+        lines[100] = lines[100].replace("e-", "x-", 1)
+        record.write_text("\n".join(lines))
+    elif damage == "short":
+        stop = next(number for number, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > short_after)
+        record.write_text("\n".join(lines[:stop]) + "\n")
+    else:
+        raise ValueError(f"no damage {damage}")
+
+
+def assert_post_fails(module, folder, figure):
+    """The post exits non-zero with its reason, and prints no figure named like figure."""
+    done = run_post(module, folder)
+    assert done.returncode != 0
+    assert figure not in done.stdout
+    assert "measurement failed" in done.stderr

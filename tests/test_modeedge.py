@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import run_post, uneven_time, write_wrdata
+from conftest import assert_post_fails, damage_record, run_post, uneven_time, write_wrdata
 from measure import MeasureError, modeedge
 
 IREF = 150e-12
@@ -147,23 +147,9 @@ def test_post_prints_each_figure_once(tmp_path):
 @pytest.mark.parametrize("damage", ["missing", "cut", "garbled", "short", "no_op"])
 def test_post_fails_on_a_damaged_record(tmp_path, damage):
     write_modeedge_run(tmp_path, {(0, "lp"): (200e-12, 0.05)})
-    record = tmp_path / "modeedge_tran.txt"
-    text = record.read_text()
-    lines = text.split("\n")
-    if damage == "missing":
-        record.unlink()
-    elif damage == "cut":
-        record.write_text(text[: len(text) // 2 - 7])
-    elif damage == "garbled":
-        lines[100] = lines[100].replace("e-", "x-", 1)
-        record.write_text("\n".join(lines))
-    elif damage == "short":
-        # a transient that stopped between the range edges
-        stop = next(number for number, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > 5.0)
-        record.write_text("\n".join(lines[:stop]) + "\n")
-    else:
+    if damage == "no_op":
         (tmp_path / "modeedge_op.txt").unlink()
-    done = run_post("measure.modeedge", tmp_path)
-    assert done.returncode != 0
-    assert "settle_" not in done.stdout
-    assert "measurement failed" in done.stderr
+    else:
+        # short: a transient that stopped between the range edges
+        damage_record(tmp_path / "modeedge_tran.txt", damage, short_after=5.0)
+    assert_post_fails("measure.modeedge", tmp_path, "settle_")
