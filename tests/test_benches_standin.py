@@ -5,9 +5,12 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
+from scipy import signal
 
 from conftest import CASES, ROOT
+from measure import settling
 
 # the start-up file that signoff gives ngspice on this kit
 INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -49,13 +52,13 @@ def figures(text):
     return found
 
 
-def run_bench(bench, folder):
+def run_bench(bench, folder, change=None):
     """{figure: value} of a bench, each figure printed exactly once by the deck or its post script."""
-    code, log = simulate(folder, on_standin(f"{bench}.sp"))
+    code, log = simulate(folder, (change or (lambda text: text))(on_standin(f"{bench}.sp")))
     assert code == 0, log[-2000:]
     assert not TROUBLE.search(log), TROUBLE.search(log)[0]
     printed = figures(log)
-    post = {"twotone", "twotone_r1", "function", "step", "startup", "modeedge"}
+    post = {"twotone", "twotone_r1", "function", "step", "startup", "modeedge", "overload", "edgerate"}
     if bench in post:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
         done = subprocess.run([sys.executable, "-m", f"measure.{bench}"], cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -144,3 +147,45 @@ def test_failed_operating_point_stops_the_run(tmp_path):
     assert "Transient op" not in log
     assert re.search(r"(?m)^Error: The operating point could not be simulated", log)
     assert "offset_bp_mv" not in figures(log)
+
+
+def ideal_recovery_ms(drive, time, release, end, f0, q=2.0, band=0.02 * 150e-12):
+    """Recovery of the slowest output of an ideal biquad, from release until end, in ms."""
+    w0 = 2 * np.pi * f0
+    den = [1, w0 / q, w0 * w0]
+    numerators = [[w0 * w0], [1, 0, 0], [w0 / q, 0], [1, 0, w0 * w0], [1, -w0 / q, w0 * w0]]
+    outputs = [signal.lsim((numerator, den), drive, time)[1] for numerator in numerators]
+    part = (time >= release - 0.2) & (time < end)
+    return 1e3 * settling.worst_settling_time(time[part], [output[part] for output in outputs], [0.0] * 5, band, release)
+
+
+def test_overload(tmp_path):
+    # a step and a burst of one full scale, where the stand-in's cubic is 0.4%, against an ideal biquad
+    found = run_bench("overload", tmp_path, lambda text: text.replace(".param amp=100 burst=0 amp2=0 burst2=0", ".param amp=1 burst=0 amp2=1 burst2=1"))
+    f0 = found["f0_hz"]
+    assert f0 == pytest.approx(13, abs=0.1)
+    level = 0.988 * full_scale()  # the rest of the drive goes to the 10 GOhm source
+    time = np.arange(0, 1.8, 2e-5)
+    step = np.interp(time, [0.010, 0.011, 0.161, 0.162], [0, 1, 1, 0], left=0, right=0)
+    on2 = 0.762
+    release2 = on2 + round(0.2 * f0) / f0
+    burst = np.sin(2 * np.pi * f0 * (time - on2)) * ((time >= on2) & (time <= release2))
+    assert found["recovery_step1_ms"] == pytest.approx(ideal_recovery_ms(level * step, time, 0.162, on2, f0), rel=0.01)
+    assert found["recovery_burst1_ms"] == pytest.approx(ideal_recovery_ms(level * burst, time, release2, release2 + 0.6, f0), rel=0.01)
+    assert found["recovery_ms"] == max(found["recovery_step1_ms"], found["recovery_burst1_ms"])
+    assert found["vbn_move_mv"] < 1e-6 and found["supply_settle_ms"] == 0
+    assert found["guard_stopped"] == 0
+
+
+def test_edgerate(tmp_path):
+    # the stand-in's states rest at vq through every edge, so nothing leaves the band
+    found = run_bench("edgerate", tmp_path, lambda text: text.replace(".param edge_pin=0", ".param edge_pin=1").replace(".param edges=2", ".param edges=8"))
+    assert found["edges_settled"] == 8
+    assert [found[f"settle_{ramp}_ms"] < 1 for ramp in ("1ms", "10ms", "100us", "1us")] == [True] * 4
+    assert found["settle_k3_10ms_ms"] < 1 and found["settle_k2_1us_ms"] < 1
+
+
+def test_edgerate_at_power_up(tmp_path):
+    found = run_bench("edgerate", tmp_path, lambda text: text.replace(".param powerup=0", ".param powerup=1").replace(".param edges=2", ".param edges=1"))
+    assert found["edges_settled"] == 1
+    assert found["settle_r1_1ms_ms"] < 1

@@ -47,6 +47,12 @@ bap vss iap i = (v(chp,vq) + v(clp,vq) - v(kw,vss)*v(cbp,vq))/{rstate}
 * a little line noise, under the instance name that the two-tone post reads
 xbias cbp vq standin_line_noise
 
+* still bias lines, for the benches that watch them
+vlbn vbn vss 0.15
+vlbp vbp vss 0.95
+vlkn vkn vss 0.17
+vlkp vkp vss 0.93
+
 * 4.5 nA of quiescent supply current
 rsupply vdd vss 400Meg
 .ends rutin_filter
