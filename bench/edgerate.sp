@@ -17,7 +17,7 @@ RUTIN settling of the outputs after RANGE and K pin edges of every edge rate
 .param guard_a=2u
 * the control block's copies
 .csparam edge_pin=edge_pin ramp_a=ramp_a ramp_b=ramp_b ramp_c=ramp_c ramp_d=ramp_d
-.csparam edges=edges t_gap=t_gap t_first=t_first powerup=powerup t_supply=t_supply guard_a=guard_a
+.csparam move_base=move_base edges=edges t_gap=t_gap t_first=t_first powerup=powerup t_supply=t_supply guard_a=guard_a
 .csparam range_level=range_level k2_level=k2_level k1_level=k1_level k0_level=k0_level
 
 .option abstol=1e-16 gmin=1e-15 reltol=1e-5
@@ -109,6 +109,30 @@ let guard_trip = guard_a
 wrdata edgerate_op.txt lp hp bp notch ap iref pin base_range base_code edge_count first gap ramp_1 ramp_2 ramp_3 ramp_4 supply_ramp t_stop guard_trip
 set stop_found = "$&t_stop"
 set trip_found = "$&guard_a"
+
+* the other state's operating point: the level that each edge leaves for
+let toggled = 1 - move_base
+set toggled_found = "$&toggled"
+set base_found = "$&move_base"
+if edge_pin > 0.5
+  alterparam k0_level=$toggled_found
+else
+  alterparam range_level=$toggled_found
+end
+reset
+op
+let lp = i(vlp)
+let hp = i(vhp)
+let bp = i(vbp)
+let notch = i(vnotch)
+let ap = i(vap)
+wrdata edgerate_toggled.txt lp hp bp notch ap
+if edge_pin > 0.5
+  alterparam k0_level=$base_found
+else
+  alterparam range_level=$base_found
+end
+reset
 
 * earlier results go, so that a failed transient leaves nothing to write
 destroy all

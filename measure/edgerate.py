@@ -39,6 +39,7 @@ def edge_plan(plan):
 
 def measure():
     op = records.read_point(records.bench_file("edgerate_op.txt"), [*OUTPUTS, "iref", *PLAN])
+    toggled = records.read_point(records.bench_file("edgerate_toggled.txt"), list(OUTPUTS))
     record = records.read_columns(records.bench_file("edgerate_tran.txt"), [*OUTPUTS, *PINS, "supply_guard"], scale="time")
     states, names, starts, ramps = edge_plan(op)
     # the pins' levels over vdd mean nothing while the supply ramps up
@@ -48,7 +49,9 @@ def measure():
         raise MeasureError(f"the record ends before the supply's ramp at {op['supply_ramp']:g} s")
 
     leads = [ramp / 2 for ramp in ramps]
-    figures = settle_edges(record, abs(op["iref"]), states, names, starts, op["t_stop"], op["guard_trip"], leads)
+    # every other edge leaves for the moved pin's state, the rest back to the operating point's
+    finals = [op if number % 2 else toggled for number in range(len(names))]
+    figures = settle_edges(record, abs(op["iref"]), states, names, starts, op["t_stop"], op["guard_trip"], leads, finals)
     # each ramp time's worst edge; a ramp that the guard's stop kept out has the run's worst
     for ramp in dict.fromkeys(ramps):
         label = ramp_name(ramp)

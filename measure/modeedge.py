@@ -53,14 +53,19 @@ def edges(time, range_bit, code, plan, tripped=False):
     return time[changed]
 
 
-def interval_settling(time, signals, band):
-    """Settling time of the slowest output in one interval from its first point, or None if one has not settled."""
+def interval_settling(time, signals, band, finals=None):
+    """Settling time of the slowest output in one interval from its first point, or None if one has not settled.
+
+    finals are the outputs' levels in the new state; without them each output's own mean over the
+    interval's end stands for its final value, which it may not leave in that window.
+    """
     final_start = time[-1] - FINAL_SHARE * (time[-1] - time[0])
-    tail = time >= final_start
-    finals = [float(np.mean(signal[tail])) for signal in signals]
-    # an output that still drifts in the final window has no final value
-    if any(np.max(np.abs(signal[tail] - final)) > FINAL_SPREAD * band for signal, final in zip(signals, finals)):
-        return None
+    if finals is None:
+        tail = time >= final_start
+        finals = [float(np.mean(signal[tail])) for signal in signals]
+        # an output that still drifts in the final window has no final value
+        if any(np.max(np.abs(signal[tail] - final)) > FINAL_SPREAD * band for signal, final in zip(signals, finals)):
+            return None
     settle = settling.worst_settling_time(time, signals, finals, band, time[0])
     if settle is None or time[0] + settle > final_start:
         return None
@@ -76,12 +81,13 @@ def guard_stopped(time, guard, stop, trip):
     return True
 
 
-def settle_edges(record, iref, plan, names, edges_s, stop_s, trip_a, leads_s=None):
+def settle_edges(record, iref, plan, names, edges_s, stop_s, trip_a, leads_s=None, finals=None):
     """{settle_NAME_ms: each edge's settling, settle_worst_ms, edges_settled} of a record whose pins
     step through plan, the (range, K code) before the first edge and after each one.
 
     edges_s are the planned starts of the edges' ramps and leads_s the time from each start to
     the pins' half swing, where the record finds the edge; the outputs move from the start.
+    finals, where the deck found them, are the outputs' levels after each edge ({output: level}).
     The edge in whose interval the supply guard stopped the run reports its whole planned
     interval; the edges that never came have no figure.
     """
@@ -104,7 +110,8 @@ def settle_edges(record, iref, plan, names, edges_s, stop_s, trip_a, leads_s=Non
         if np.count_nonzero(inside) < 10:
             raise MeasureError(f"the interval after the {name} edge holds {np.count_nonzero(inside)} points")
         band = BAND_OF_I0 * I0_OF_IREF[level] * iref
-        settle = interval_settling(time[inside], [record[output][inside] for output in OUTPUTS], band)
+        final = None if finals is None else [finals[number][output] for output in OUTPUTS]
+        settle = interval_settling(time[inside], [record[output][inside] for output in OUTPUTS], band, final)
         # an output that never settles reports the whole interval
         figures[f"settle_{name}_ms"] = 1e3 * (time[inside][-1] - start if settle is None else settle)
         settled += settle is not None

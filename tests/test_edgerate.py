@@ -6,6 +6,8 @@ from measure import MeasureError, edgerate, modeedge
 
 IREF = 150e-12
 QUIESCENT = {"lp": 2e-12, "hp": -1e-12, "bp": 0.5e-12, "notch": 1e-12, "ap": 1.5e-12}
+# the outputs' level in the moved pin's state, over the operating point's
+TOGGLED_OFFSET = 100e-12
 FIRST, GAP = 0.1, 0.8
 RAMPS = (1e-3, 10e-3, 100e-6, 1e-6)
 
@@ -29,8 +31,8 @@ def write_edgerate_run(folder, count=2, pin=0, base=(0, 2), kicks=None, ramps=RA
             amplitude, tau = kicks.get((index, name), (0.0, 1.0))
             after = time >= start
             inside = after & (time < ([edge for edge, _ in moved] + [np.inf])[index + 1])
-            # each interval settles to a level of its own
-            signal[after] += 0.3e-12 * (-1) ** index
+            # the moved pin's state has a level of its own
+            signal[after] += TOGGLED_OFFSET * (-1) ** index
             signal[inside] += amplitude * np.exp(-(time[inside] - start) / tau)
         columns[name] = signal
     # the moving pin's level over vdd, toggled by each ramp
@@ -53,6 +55,7 @@ def write_edgerate_run(folder, count=2, pin=0, base=(0, 2), kicks=None, ramps=RA
     plan = {"pin": pin, "base_range": base[0], "base_code": base[1], "edge_count": count, "first": first, "gap": GAP,
             **{f"ramp_{number + 1}": ramp for number, ramp in enumerate(ramps)}, "supply_ramp": supply_ramp, "t_stop": stop, "guard_trip": 2e-6}
     write_wrdata(folder / "edgerate_op.txt", {"vdd": 1.8, **QUIESCENT, "iref": IREF, **plan})
+    write_wrdata(folder / "edgerate_toggled.txt", {"vdd": 1.8, **{name: level + TOGGLED_OFFSET for name, level in QUIESCENT.items()}})
 
 
 def expected_ms(amplitude, tau, band, ramp):
@@ -89,6 +92,16 @@ def test_each_ramp_takes_its_worse_edge(run_folder, slow_edge):
     assert figures["settle_10ms_ms"] == pytest.approx(expected_ms(1e-9, 0.03, 0.02 * IREF, 10e-3), abs=0.6)
     assert figures["settle_1us_ms"] == pytest.approx(expected_ms(1e-9, 0.03, 0.02 * IREF, 1e-6), abs=0.6)
     assert figures["edges_settled"] == 8
+
+
+def test_a_drift_towards_the_new_level_is_not_settled(run_folder):
+    # the outputs creep back to rest over seconds, as with the reference filter left unbypassed;
+    # their mean over the interval's end would pass for a final value
+    write_edgerate_run(run_folder, kicks={(1, "lp"): (-15e-12, 1.0), (0, "hp"): (2e-9, 0.03)})
+    figures = edgerate.measure()
+    assert figures["settle_r0_1ms_ms"] == pytest.approx(1e3 * (FIRST + 2 * GAP - FIRST - GAP - 1e-3 / 2), abs=0.6)
+    assert figures["settle_r1_1ms_ms"] == pytest.approx(expected_ms(2e-9, 0.03, 0.2 * IREF, 1e-3), abs=0.6)
+    assert figures["edges_settled"] == 1
 
 
 def test_a_slow_ramp_stays_out_of_the_last_interval(run_folder):
@@ -170,11 +183,13 @@ def test_post_prints_each_figure_once(tmp_path):
     assert names == ["settle_r1_1ms_ms", "settle_r0_1ms_ms", "settle_worst_ms", "edges_settled", "settle_1ms_ms"]
 
 
-@pytest.mark.parametrize("damage", ["missing", "cut", "garbled", "short", "no_op"])
+@pytest.mark.parametrize("damage", ["missing", "cut", "garbled", "short", "no_op", "no_toggled_op"])
 def test_post_fails_on_a_damaged_record(tmp_path, damage):
     write_edgerate_run(tmp_path, kicks={(0, "lp"): (40e-9, 0.02)})
     if damage == "no_op":
         (tmp_path / "edgerate_op.txt").unlink()
+    elif damage == "no_toggled_op":
+        (tmp_path / "edgerate_toggled.txt").unlink()
     else:
         # short: a transient that stopped after the first edge with the guard quiet
         damage_record(tmp_path / "edgerate_tran.txt", damage, short_after=1.2)
