@@ -12,7 +12,7 @@ RUTIN settling of the outputs after RANGE and K pin edges of every edge rate
 * powerup=1 ramps the supply from 0 V and moves the pin while pre is still high
 .param powerup=0
 .param t_first={powerup > 0.5 ? 0.02 : 0.1}
-.param t_supply=10u
+.param t_supply=10u t_arm={powerup > 0.5 ? 0.01 : 0}
 .param move_base={edge_pin > 0.5 ? k0_level : range_level}
 .param guard_a=2u
 * the control block's copies
@@ -64,8 +64,9 @@ rsrc iin rest 10G
 xdut vdd 0 iin iref range k2 k1 k0 en ilp ihp ibp inotch iap rutin_filter
 
 * supply current as a voltage through 1 ms, for the guard below: the pins' edges draw
-* microsecond spikes that must not trip it
-bsupply supply 0 v = -i(vdd)
+* microsecond spikes that must not trip it. at power-up it watches from t_arm on: start-up
+* itself draws 4.7 uA for about a millisecond (tt), over 2 uA through 1 ms
+bsupply supply 0 v = -i(vdd)*u(time - {t_arm})
 rguard supply guard 1Meg
 cguard guard 0 1n
 

@@ -45,10 +45,10 @@ def states(record):
 
 def edges(time, range_bit, code, plan, tripped=False):
     """Time of each change of state, which must step through plan, or a part of it that ends in
-    the state where the oscillation guard stopped the run."""
+    the state where the oscillation guard stopped the run, which may be before the first edge."""
     changed = np.nonzero((np.diff(range_bit) != 0) | (np.diff(code) != 0))[0] + 1
     found = [(int(range_bit[0]), int(code[0]))] + [(int(range_bit[i]), int(code[i])) for i in changed]
-    if found != plan and not (tripped and 1 < len(found) < len(plan) and found == plan[:len(found)]):
+    if found != plan and not (tripped and len(found) < len(plan) and found == plan[:len(found)]):
         raise MeasureError(f"the pins step through (range, code) {found}, expected {plan}")
     return time[changed]
 
@@ -88,8 +88,8 @@ def settle_edges(record, iref, plan, names, edges_s, stop_s, trip_a, leads_s=Non
     edges_s are the planned starts of the edges' ramps and leads_s the time from each start to
     the pins' half swing, where the record finds the edge; the outputs move from the start.
     finals, where the deck found them, are the outputs' levels after each edge ({output: level}).
-    The edge in whose interval the supply guard stopped the run reports its whole planned
-    interval; the edges that never came have no figure.
+    The edge in whose interval the supply guard stopped the run, or the first one if it stopped
+    before, reports its whole planned interval; the edges that never came have no figure.
     """
     leads_s = np.zeros(len(edges_s)) if leads_s is None else np.asarray(leads_s, float)
     if iref == 0:
@@ -101,6 +101,9 @@ def settle_edges(record, iref, plan, names, edges_s, stop_s, trip_a, leads_s=Non
     stops = np.append(starts[1:] - GUARD_S - leads_s[1 : len(starts)], time[-1])
     ends = np.append(np.asarray(edges_s[1:], float) - GUARD_S, stop_s)
     figures, settled = {}, 0
+    if tripped and len(starts) == 0:
+        # the loop left its operating point before the first edge, which so never settled
+        figures[f"settle_{names[0]}_ms"] = 1e3 * (ends[0] - edges_s[0] - leads_s[0])
     for number, (name, start, stop, (level, _)) in enumerate(zip(names, starts, stops, plan[1:])):
         if tripped and number == len(starts) - 1:
             # the loop left its operating point here, so this edge never settled in its interval

@@ -140,6 +140,15 @@ def test_a_run_stopped_by_the_guard_fails_every_ramp_after_it(run_folder):
     assert figures["edges_settled"] == 2
 
 
+def test_a_guard_stop_before_the_first_edge_fails_it(run_folder):
+    # power-up, stopped 5 ms after the supply's ramp
+    write_edgerate_run(run_folder, count=1, first=0.02, supply_ramp=10e-6, tripped_at=0.005)
+    figures = edgerate.measure()
+    assert figures["settle_r1_1ms_ms"] == pytest.approx(1e3 * (GAP - 1e-3 / 2))
+    assert figures["settle_worst_ms"] == figures["settle_1ms_ms"] == figures["settle_r1_1ms_ms"]
+    assert figures["edges_settled"] == 0
+
+
 def test_a_short_record_below_the_guard_is_refused(run_folder):
     write_edgerate_run(run_folder, count=8, tripped_at=FIRST + 2 * GAP + 0.01, guard_end=1.5e-6)
     with pytest.raises(MeasureError, match="before the analysis' stop"):
