@@ -47,7 +47,7 @@ xgb gr pm gx vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.
 * 10 pF
 xcf vqf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * bypass while pre is high and after every mode edge
-xos vdd vss range k2 k1 k0 pre iref byp rutin_oneshot
+xos vdd vss range k2 k1 k0 pre iref byp rng rutin_oneshot
 xbyp vqf byp vq vq sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * i0 diode for the followers' level shifters
