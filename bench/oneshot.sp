@@ -91,6 +91,7 @@ let wmax = 0
 let rmin = 1
 let wk = 0
 let qmax = 0
+let lmax = 0
 let qmin = 1
 let n = 0
 while n < 16
@@ -103,6 +104,10 @@ while n < 16
   meas tran bon integ bh from=$&tb to=$&tc
   meas tran gon integ gh from=$&tf to=$&tg
   meas tran q integ i(vdet) from=$&ta to=$&tc
+  let td = tb + 2m
+  meas tran bsoon integ bh from=$&tb to=$&td
+  let lat = (2m - bsoon)*(n lt 8)
+  let lmax = lmax + (lat gt lmax)*(lat - lmax)
   let qmax = qmax + (q gt qmax)*(q - qmax)
   let qmin = qmin + (q lt qmin)*(q - qmin)
   let fired = fired + (bwas lt vh)*(bon gt 1m)
@@ -134,10 +139,12 @@ let rng_false = rfalse
 let rng_min_us = rmin*1e6
 * supply charge of an edge, 1 us to 10 ms: a gate that drew crossover current on a slow
 * ramp would show as a spread
+* how long byp takes to rise after a 1 us or 100 us edge's midpoint
+let byp_delay_us = lmax*1e6
 let edge_pc_min = qmin*1e12
 let edge_pc_max = qmax*1e12
 meas tran idle avg i(vdet) from=1250m to=1350m
 let idle_pa = idle*1e12
-print edges_fired byp_min_ms byp_max_ms rng_fired rng_false rng_min_us edge_pc_min edge_pc_max idle_pa
+print edges_fired byp_min_ms byp_max_ms rng_fired rng_false rng_min_us byp_delay_us edge_pc_min edge_pc_max idle_pa
 .endc
 .end

@@ -29,6 +29,11 @@ xrt1 rm range vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26
 xrt2 t re rm vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xrt3 rn ra vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xrt4 t rf rn vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
+* a fast rise kicks g, which drops a at once; a ramp slower than about 0.5 ms leaves g at
+* vss under its bleed and is seen by its level alone
+xrgc range rg sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrgb rg nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xrgn ra rg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 
 * k2
 xk2ap k2a k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
@@ -52,6 +57,9 @@ xk2t1 k2m k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 
 xk2t2 t k2e k2m vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xk2t3 k2n k2a vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xk2t4 t k2f k2n vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
+xk2gc k2 k2g sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xk2gb k2g nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xk2gn k2a k2g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 
 * k1
 xk1ap k1a k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
@@ -75,6 +83,9 @@ xk1t1 k1m k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 
 xk1t2 t k1e k1m vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xk1t3 k1n k1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xk1t4 t k1f k1n vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
+xk1gc k1 k1g sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xk1gb k1g nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xk1gn k1a k1g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 
 * k0
 xk0ap k0a k0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
@@ -98,6 +109,9 @@ xk0t1 k0m k0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 
 xk0t2 t k0e k0m vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xk0t3 k0n k0a vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xk0t4 t k0f k0n vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
+xk0gc k0 k0g sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xk0gb k0g nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xk0gn k0a k0g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 
 * range change, for the lead: the same terms as a gate
 xgp1 gm1 range vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
@@ -111,7 +125,7 @@ xgn4 gn rf gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xgl gs nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
 * timer: t rides on its capacitor to vdd, iref/8 empties it
-xtc t vdd sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xtc t vdd sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * self-cascoded like the reference diode, so the copy holds at every corner
 xtda tq nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xtdb t nref tq vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
@@ -119,6 +133,10 @@ xtdb t nref tq vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.
 * supply and threshold then offset the capacitor's and iref's corners
 xxn x t xs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xxl xs nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* x drops at once when t is charged quickly, as a's g does
+xxfc t xf sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xxfb xf nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xxf x xf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xxp x xg vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xxd xg xg vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 * mirror on only while the window is open
@@ -131,13 +149,18 @@ xbp xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2
 xbn xb x xbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xbl xbs nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
-* byp = pre or xb
+* byp = pre or xb, and raised by x at once
 xop1 om pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xop2 nb xb om vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xon1 nb pre os vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xon2 nb xb os vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xol os nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* 0.2 pF: pre falls within a nanosecond and kicked a bare nb below vss, which stalled
+* ngspice's time step in the filter's start-up
+xcb nb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xyp byp nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
-xyn byp nb ys vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
+xyq byp x vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
+xyn byp nb yr vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
+xyr yr x ys vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xyl ys nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 .ends rutin_oneshot
