@@ -11,7 +11,7 @@ rutin_oneshot bench: change detector on range and k0 at four edge rates, and a c
 .param tk=1110m tr=1120m
 
 .option abstol=1e-16 gmin=1e-15 reltol=1e-5
-* 1e-16 C is still 2 uV on a 50 fF node, and lets the 1 us pin edges pass
+* as in modeedge, for the 1 us pin edges: 1e-16 C is 2 uV on a 50 fF node
 .option chgtol=1e-16
 .option method=gear
 
@@ -62,8 +62,7 @@ cbyp byp 0 2f
 crng rng 0 2f
 
 .control
-* a failed operating point must stop the run, not fall back to a transient
-optran 1 1 1 0 0 0
+* from a discharged circuit and a supply ramp, as at power-up
 save v(vdd) v(byp) v(rng) v(pre) i(vdet)
 tran 10u 1.35 0 50u uic
 let vh = vecmax(v(vdd))/2

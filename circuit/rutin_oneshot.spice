@@ -133,10 +133,10 @@ xtdb t nref tq vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.
 * supply and threshold then offset the capacitor's and iref's corners
 xxn x t xs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xxl xs nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
-* x drops at once when t is charged quickly, as a's g does
-xxfc t xf sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xxfb xf nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
-xxf x xf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
+* x drops at once when t is charged; the pair carries nothing once x is low, and no more
+* than the mirror as t falls at the end
+xxf1 x t xf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
+xxf2 xf x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xxp x xg vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 xxd xg xg vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
 * mirror on only while the window is open
