@@ -37,6 +37,7 @@ Every translinear half is one unit transistor with its gate on a compressed node
 | iref | current input | PTAT reference drawn from vdd, 150 pA at 27 C for f0 = 13 Hz |
 | range | static CMOS level | 0: I0 = iref, 1: I0 = 10*iref, which raises f0 by a factor of 9.7 to 10.7 |
 | k2 k1 k0 | static CMOS level | K = (k+1)/6, code 2 gives Q = 2 |
+| en | static CMOS level | 1: on. 0: off, with the reference opened, no current in the mirror or any line, and the precharge and bypass held; its rising edge replays power-up through the fast restore |
 | ilp ihp ibp inotch iap | current outputs | into a next stage held near vdd/2 |
 
 ## Results

@@ -369,3 +369,28 @@ The plan budgets sigma(f0)/f0 at 2%, sigma(Q)/Q at 3%, sigma of the BP gain at 0
 The bias block's mirrors can grow freely, but 65% of the f0 variance comes from units inside the loop, mostly the 32/1 p units. The reference diode and its range copies went from 8/8 to 16/16, which took sigma(f0)/f0 from 4.33 to 3.70% and the ratio's from 1.31 to 0.77% on the same 20 samples (ac bench, signoff sim, extracted integrator). Enlarging every mirror's long half four times was tried too and not kept: the master node pm then started 1.56 V up at power-up, I0 took 150 ms to bring it down, pre fell first and the integrators latched 0.25 to 0.39 V below vq (startup bench at tt).
 
 Meeting 2% on f0 needs the loop's units five to six times larger at the same W/L. Each loop node carries 1.02 pF of unit gates today, and with the wiring the in-loop sum is 0.037 of C, the plan's budget. Five times the units would make it about 0.16 of C, which the K pair would have to absorb as a 20 to 25% wider device, with Q following the gates' capacitance over the corners and RANGE=1. Holding 0.037 instead needs C and I0 five times larger, about 100 nW against the 50 nW row. Neither was taken. The gain spread comes from the BP expander, the compressor and S+ pair and the K pair; four times their area would give about 0.21 dB. The make corners mismatch run gives sigma(f0)/f0 3.7%, sigma(Q)/Q 5.2%, sigma(gain) 0.30 dB and sigma(ratio)/ratio 0.77%, and the gain over the samples is -0.59 to +0.58 dB, centred since the K pair went from 5 to 8% wide, which set Q at 1.98 to 2.05 and the gain at -0.13 to -0.06 dB at the corners (ac bench, extracted integrator).
+
+## Large signals before the redesign
+
+The overload and edge-rate benches were first run on the design of the previous landing with the en pin added and tied high (class-A followers, the edge-kicked one-shot), at tt, RANGE=0 and code 2 unless a column says otherwise (`signoff sim signoff/rutin.toml overload` and `edgerate --corner tt --samples 0`, extracted integrator). A recovery of 600 ms is the end of the bench's window after release: the outputs had not come within 2% of I0 of rest by then.
+
+| Overload case | Recovery | Supply back within 10% | vbn move | vkn move | vbp move | vkp move | Supply peak |
+|---|---|---|---|---|---|---|---|
+| 100 times, step | over 600 ms | over 600 ms | 305 mV | 203 mV | 241 mV | 80 mV | 258 nA |
+| 10 times, step | 296 ms | 70 ms | | | | | |
+| 100 times, burst at f0 | over 600 ms | over 600 ms | 311 mV | 204 mV | 128 mV | 188 mV | 364 nA |
+| 100 times, code 0 | over 600 ms | over 600 ms | 318 mV | 185 mV | 240 mV | 318 mV | 560 nA |
+| 100 times, code 7 | 143 ms | 64 ms | 217 mV | 188 mV | 241 mV | 36 mV | 210 nA |
+| 100 times, RANGE=1, level times ten | 42 ms | 18 ms | 479 mV | 293 mV | 244 mV | 172 mV | 2.5 uA |
+
+A copy of the 100-times deck with vbn, vkn, vbp and vkp each held by 1 kF (a test deck, not in CI) recovered in 405 ms and brought the supply back in 175 ms, from a peak of 190 nA: with the lines still, the filter rings down as the linear estimate ln(A/(0.02 I0))·2Q/ω0 of about 410 ms says. The run of the unheld deck took 16 minutes of transient against 2 minutes held, its steps cut by the lines' oscillation.
+
+| Edge-rate case | Worst settling | Note |
+|---|---|---|
+| RANGE 0 to 1 to 0, 1 ms ramps | 799 ms | the 1 to 0 edge; the 0 to 1 edge settles in 61 ms |
+| RANGE pairs with 10 ms, 100 us and 1 us ramps | 794 ms (10 ms), 318 ms (100 us), 318 ms (1 us) | the slow edges do not fire the one-shot |
+| RANGE at code 0, four ramp rates | not finished | ngspice had not ended after 30 minutes |
+| k0 from code 2 to 3 to 2, four ramp rates | 22 ms | |
+| RANGE 0 to 1, 20 ms after the supply ramp | 32 ms | pre is still high |
+
+The margin bench (each follower's loop gain by the ratio of its line's impedance with the driver's own loop held and closed, at K codes 0, 2 and 7, both RANGE settings and DC loads of 1, 10 and 100 times the idle current) was run on the same design at tt with the flag's lines removed, a test copy not in CI. The worst phase margin was 67 degrees, on vkp at code 7 and RANGE=0, at rest; vbn, vkn and vbp kept 87, 84 and 74 degrees at worst. With 100 times its idle current drawn at DC the vkp follower had no crossover at all. These are small-signal margins at a fixed load: the class-A followers' failure under overload is one of current, not of margin.
