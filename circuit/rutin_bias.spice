@@ -80,13 +80,6 @@ xsfn vdd dn fn vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5
 xsin fn nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
 * 8 pF to vdd: dn starts high at power-up and the replicas pull it down quickly
 xcdn dn vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-* class-ab boost: a sense unit 1.2 wide against an i0 pull-up, so bb leaves the bottom and
-* the boost sinks only once vbn rises by about UT*ln(1.2), 5 mV; the crossover stays with dn
-xpba bx pm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=8 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
-xpbb bb pm bx vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
-xsbn bb vqf vbn vss sky130_fd_pr__nfet_01v8 w=19.2 l=4 ad=11.14 as=11.14 pd=39.56 ps=39.56
-* as xfbn, so the flag's copies match; bb rests near vbn + 46 mV
-xbbn vbn bb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
 * k bank for vkn, 4*i0/6 units, one fixed, then 1, 2 and 4 behind one switch per bit
 * units self-cascoded like the master diode; the switches sit at the output so that
@@ -123,34 +116,6 @@ xsfk vdd dk fk vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5
 xsik fk nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
 * 4 pF to vdd, as for vbn at half the current
 xcdk dk vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-* boost as vbn's, pulled up by k*i0 from a bank like dk's at a quarter of its unit; a p
-* unit on vkp in its place latched vkn near 0 V with vkp high at code 0
-xsbk bk vqf vkn vss sky130_fd_pr__nfet_01v8 w=19.2 l=4 ad=11.14 as=11.14 pd=39.56 ps=39.56
-xbq0a bqx0 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq0b bk pm bqx0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq1a bqx1 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq1b bqy1 pm bqx1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq2a bqx2 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq2b bqy2 pm bqx2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq3a bqx3 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq3b bqy2 pm bqx3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq4a bqx4 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq4b bqy4 pm bqx4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq5a bqx5 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq5b bqy4 pm bqx5 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq6a bqx6 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq6b bqy4 pm bqx6 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq7a bqx7 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbq7b bqy4 pm bqx7 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbqs1 bk k0b bqy1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbqs2 bk k1b bqy2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbqs4 bk k2b bqy4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-* an off bit's units tied to vdd; left to gmin their drains kept the operating point
-* from being found
-xbqt1 bqy1 k0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbqt2 bqy2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbqt4 bqy4 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbkn vkn bk vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
 * vbp follower, folded so that gp can sit anywhere up to vdd - 0.2 V
 * w/l 20 sources 600*I0 at range=1 with 0.38 V left to vdd at ss, 1.62 V
@@ -173,19 +138,6 @@ xsbp5 dp vqf vbn vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 p
 xsbp6 dp vqf vbn vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 * 8 pF to vdd keeps a light-loaded line from ringing
 xcgp gp vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-* class-ab boost: a p sense unit 1.2 wide, mirrored onto sp against an i0 pull-up; sp
-* leaves the bottom once vbp falls by about 5 mV, and xnp pulls the boost mirror's gate
-xspp sd vqf vbp vbp sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=22.27 as=22.27 pd=77.96 ps=77.96
-xspd sd sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xspm sp sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xpsa sx pm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=8 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
-xpsb sp pm sx vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
-* 0.42/8 still draws microamperes with sp high; at 1/2 the operating point was not found
-xnp gb sp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.24 as=0.24 pd=2 ps=2
-xdbp gb gb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
-* about i0/8 keeps gb defined at rest; xbbp then idles at four times that
-xdbb gb nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.58 as=0.58 pd=3.16 ps=3.16
-xbbp vbp gb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=4.64 as=4.64 pd=17.16 ps=17.16
 
 * vkp follower, folded at k*i0 so that its errors scale with k
 xfkp vkp gk vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=23.2 as=23.2 pd=81.16 ps=81.16
@@ -222,76 +174,6 @@ xq7b kz4 pm qx7 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=9.28 as=9.28 pd=33.
 xqs1 gk k0b kz1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xqs2 gk k1b kz2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xqs4 gk k2b kz4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-* boost as vbp's, pulled up by k*i0 from a bank like vkn's boost
-xspk kd vqf vkp vkp sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=22.27 as=22.27 pd=77.96 ps=77.96
-xskd kd kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xskm sk kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xbs0a bsx0 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs0b sk pm bsx0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs1a bsx1 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs1b bsy1 pm bsx1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs2a bsx2 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs2b bsy2 pm bsx2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs3a bsx3 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs3b bsy2 pm bsx3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs4a bsx4 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs4b bsy4 pm bsx4 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs5a bsx5 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs5b bsy4 pm bsx5 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs6a bsx6 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs6b bsy4 pm bsx6 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs7a bsx7 pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbs7b bsy4 pm bsx7 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xbss1 sk k0b bsy1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbss2 sk k1b bsy2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbss4 sk k2b bsy4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbst1 bsy1 k0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbst2 bsy2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbst4 bsy4 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xnk gbk sk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.24 as=0.24 pd=2 ps=2
-xdbk gbk gbk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xdbj gbk nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.58 as=0.58 pd=3.16 ps=3.16
-xbkp vkp gbk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
-
-* overload flag: copies of each driver's output and boost devices against about ten
-* times the line's idle current; the n copies pull on and kn low, the p copies pull op
-* and kp high, and the pull-ups and pull-downs carry only the copies' current at rest
-* output copies are three 0.42/20 in series (n) or one 0.42/20 (p), near 1/70 of the
-* device at rest; the boost copies are single 0.42/20, a stack that is off at rest leaves
-* its inner nodes to gmin and the operating point was not found
-xobn1 on fn on1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xobn2 on1 fn on2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xobn3 on2 fn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xobn4 on bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xobnt on pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=9.28 as=9.28 pd=33.16 ps=33.16
-xokn1 ok fk ok1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xokn2 ok1 fk ok2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xokn3 ok2 fk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xokn4 ok bk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-* k*i0 for kn's threshold, a unit on vkn cascoded like the replicas, through a p diode
-xkr kc vqf vkn vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
-xkrc kr vcn kc vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xkrd kr kr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
-xoknt ok kr vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=8 ad=13.92 as=13.92 pd=49.16 ps=49.16
-xobp1 op gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xobp2 op gb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xobpt op nd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=18.56 as=18.56 pd=65.16 ps=65.16
-xokp1 oq gk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xokp2 oq gbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.24 as=0.24 pd=2 ps=2
-xokpt oq vqf vkn vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
-* op and oq inverted, then ovl = nand of the four, high on any overload
-xiop opb op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xion opb op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xiqp oqb oq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xiqn oqb oq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov1 ovl on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov2 ovl ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov3 ovl opb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov4 ovl oqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov5 ovl on ov1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov6 ov1 ok ov2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov7 ov2 opb ov3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xov8 ov3 oqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * code, range and enable inverters, l=1 for low leakage
 xirn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
