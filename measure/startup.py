@@ -14,10 +14,14 @@ STOP_S = 0.8
 
 
 def settling_figures(op_name, tran_name, start, stop):
-    """Settling of every output from start to its quiescent current, and the integrators' offsets at the end."""
+    """Settling of every output from start to its quiescent current, and the integrators' offsets at the end.
+
+    A start of None is the record's first sample, where a transient that begins at power-up starts.
+    """
     quiescent = records.read_point(records.bench_file(op_name), [*OUTPUTS, "iref"])
     record = records.read_columns(records.bench_file(tran_name), [*OUTPUTS, "offset_bp", "offset_lp"], scale="time", until=stop)
     time = record["time"]
+    start = time[0] if start is None else start
 
     # quiescent currents come from a converged operating point, never from the record's end
     band = BAND_OF_I0 * abs(quiescent["iref"])
@@ -37,7 +41,7 @@ def settling_figures(op_name, tran_name, start, stop):
 
 
 def measure():
-    return settling_figures("startup_op.txt", "startup_tran.txt", 0.0, STOP_S)
+    return settling_figures("startup_op.txt", "startup_tran.txt", None, STOP_S)
 
 
 if __name__ == "__main__":
