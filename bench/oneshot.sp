@@ -45,6 +45,7 @@ vlk lk 0 pwl(0 0
 + {t0+13*dt} 0 {t0+13*dt+10m} 1
 + {t0+15*dt} 1 {t0+15*dt+10m} 0
 + {tk} 0 {tk+1u} 1)
+* pre meets byp only at the bias block's switch, so here it marks the time alone
 vlp lp 0 pwl(0 1 {tpre} 1 {tpre+10u} 0)
 brange sr 0 v = v(vdd)*v(lr)
 rrange sr range 10k
@@ -56,7 +57,7 @@ rpre spre pre 10k
 rk2 k2 0 10k
 rk1 k1 vdd 10k
 
-xdut vdd_d 0 range k2 k1 k0 pre iref byp rng rutin_oneshot
+xdut vdd_d 0 range k2 k1 k0 iref byp rng rutin_oneshot
 * the bypass switch's gate and a gate of the lead's timer
 cbyp byp 0 2f
 crng rng 0 2f
@@ -69,9 +70,10 @@ let vh = vecmax(v(vdd))/2
 let bh = v(byp) gt vh
 let gh = v(rng) gt vh
 
-* change while pre is high: byp must outlast pre, and run its window from the change
+* change while pre is high: byp must outlast pre, and run its window from the change.
+* byp's own power-up window may end before the change, so its fall is read from there
 meas tran pre_fall when v(pre)=$&vh fall=1
-meas tran pre_byp when v(byp)=$&vh fall=1 from=1m
+meas tran pre_byp when v(byp)=$&vh fall=1 from=20m
 let pre_window_ms = (pre_byp - 20m)*1000
 let pre_held = pre_byp gt pre_fall
 meas tran pre_idle avg i(vdet) from=120m to=145m

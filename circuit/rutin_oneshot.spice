@@ -1,4 +1,4 @@
-.subckt rutin_oneshot vdd vss range k2 k1 k0 pre nref byp rng
+.subckt rutin_oneshot vdd vss range k2 k1 k0 nref byp rng
 * each pin: a = not pin, c follows the pin and d follows a, each with a slow fall, and
 * e = not c, f = not d; a term charges t from the fall of the pin, or of a, until e or f rises
 * every gate is ratioed against a copy of iref from nref, so a slow ramp draws no more
@@ -149,18 +149,10 @@ xbp xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2
 xbn xb x xbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xbl xbs nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
-* byp = pre or xb, and raised by x at once
-xop1 om pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
-xop2 nb xb om vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
-xon1 nb pre os vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
-xon2 nb xb os vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
-xol os nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
-* 0.2 pF: pre falls within a nanosecond and kicked a bare nb below vss, which stalled
-* ngspice's time step in the filter's start-up
-xcb nb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xyp byp nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
-xyq byp x vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
-xyn byp nb yr vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
-xyr yr x ys vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
+* byp = not x, apart from xb so that the switch's gate stays off the keeper's loop
+* pre is ored in at the bias block's switch: its nanosecond fall kicked this block's ratioed
+* nodes past the rails, and the bias bench's time step collapsed there
+xyp byp x vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.32 as=0.32 pd=2.26 ps=2.26
+xyn byp x ys vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.24 as=0.24 pd=2 ps=2
 xyl ys nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 .ends rutin_oneshot
