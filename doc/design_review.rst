@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). Lines 21 and 22 are the set-up on a fresh machine and the crossings, lines 23 to 28 the cases met in building the model and the datasheet, lines 29 to 34 a review of the bias lines, the loop's distortion and the mismatch spread, and line 35 the repairs of that review. This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
+The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). Lines 21 and 22 are the set-up on a fresh machine and the crossings, lines 23 to 28 the cases met in building the model and the datasheet, lines 29 to 34 a review of the bias lines, the loop's distortion and the mismatch spread, line 35 the repairs of that review, and lines 36 to 44 the reviews of large signals and of the plan for the four-channel bank (line 42, the trim range, belongs to the bank and is not listed). This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,51 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - UT = n kT/q is stated where f0 is given, .ci/run installs python3-venv, and the notes' section on the 5 Hz setting gives the measured causes.
      - .ci/run on a clean clone; make datasheet
      - closed
+   * - 36
+     - A 100-times overload (a 15 nA step held 150 ms) leaves the loop oscillating for over a second at tt and with 0.97 uA of supply at ss_cold; with the lines held by 1 kF it is at rest about 400 ms after release. The class-A followers cannot carry the class-AB cells' peak currents.
+     - high
+     - Class-AB line drivers, whose lines move by a few mV at the cells' peak currents. A first cut was merged and taken out again, as its start-up stopped with its flag high (design notes, "Class-AB drivers not yet landed"); the class-A followers stay in this landing.
+     - overload bench, rows overload (binding), overload_supply, overload_10x, overload_burst, overload_code0, overload_code7 and overload_range1
+     - open: no recovery within the bench's 600 ms window at tt and ss_cold (overload bench, signoff sim, extracted integrator), pending; the held-line comparison gives 405 ms (design notes)
+   * - 37
+     - A RANGE edge with a 1 ms ramp does not fire the edge-kicked one-shot, so vqf stays up to 98 mV from vq for a second and f0 reaches 15 times its setting.
+     - high
+     - rutin_oneshot is a level-sensitive change detector: each of range and k2 to k0 against a delayed copy of itself on a 50 fF node, read by ratioed gates on copies of the reference current, retriggerable, with no static current once the pins rest.
+     - oneshot block bench (edges of 1 us to 10 ms, a retriggering pair, idle current) at every corner; edge-rate bench and row edge_rate, RANGE 0 to 1 to 0 with 1 ms ramps, and its stretch rows at 1 us, 100 us and 10 ms, at code 0 and on k0; planted fault delayed_copy_tied.patch, which ties the range pin's delayed copies to the pin, as a fault of edge_rate
+     - closed for the detector: every edge from 1 us to 10 ms fires byp at tt, ss_cold and ff_hot (oneshot bench); edge_rate 181 ms at tt and 174 ms at ss_cold against 799 ms before (edgerate bench, signoff sim, extracted integrator); the stretch rows and ff_hot are judged in the sign-off run
+   * - 38
+     - The followers have little margin: vbn and vkn rebound by 91 and 83% at ss, 1.62 V, 0 C with the passives low, vbn rings at 16 kHz during start-up at code 7, RANGE=1, and code 7 at RANGE=0 stops as pre falls. Their compensation is a MIM capacitor that shrinks with the passives.
+     - medium
+     - A phase-margin bench by the ratio of each line's impedance with the driver's loop held and closed, at K codes 0, 2 and 7, both RANGE settings and loads of 1, 10 and 100 times idle. It comes with the class-AB drivers; on the class-A followers at tt it gave 67 degrees at worst (design notes).
+     - phase-margin rows at every corner and crossing
+     - open: the bench and its rows are not built into this landing, pending
+   * - 39
+     - A RANGE edge moves vq by 76 to 95 mV while the integrators' states stay, so the loop restarts three decades of sinh from rest, and at ss_cold it oscillated.
+     - high
+     - The fast restore: the change detector's rng output joins en in a restart gate that holds the precharge timer at vdd, so the integrators are precharged to the new vq and the reference filter is bypassed; the timer then releases pre after 33 ms at RANGE=0 and 3.3 ms at RANGE=1, discharged by a copy of the mirror's own I0.
+     - rows mode_edge and edge_rate at every corner
+     - closed: mode_edge 448, 498 and 475 ms at tt, ss_cold and ff_hot against 600 ms (modeedge bench, signoff sim, extracted integrator)
+   * - 40
+     - A channel that is off drifts: vq decays, pm floats to vdd, vqf and the states move on their junctions, and pre stays latched low, so enabling it restarts nothing.
+     - high
+     - An en pin on rutin_filter. With en low the reference is opened, pm is pulled to vdd, the drivers' gates are clamped so that no line carries current, and the restart gate holds pre and byp high and the timer at vdd; en high replays power-up through the same restore. Trim writes belong to the bank and are not built.
+     - enable bench: en low with vqf and both states preset 0.2 V from vq, then en high, at every corner; rows enable_settle, power_off and power_off_corners
+     - closed for en: every output within 2% of I0 of rest 314, 349 and 277 ms after en rises at tt, ss_cold and ff_hot against 500 ms (enable bench, signoff sim on the restore's branch, extracted integrator)
+   * - 41
+     - Recovery by ring-down is too slow: 455 to 505 ms at ss_cold from a 100-times step or burst, 1.5 s at code 0, and 1.06 s at code 0 from the states a RANGE edge leaves.
+     - high
+     - One restart path, the fast restore of case 39, fired by en, by a RANGE edge and by an overload flag from copies of the drivers' output devices. The flag is not built: three attempts on the class-A followers failed (design notes, "Overload flag on the class-A followers"), and it waits for the class-AB drivers.
+     - overload and edge-rate benches at K codes 0, 2 and 7
+     - open for overloads, pending; closed for RANGE edges (case 39)
+   * - 43
+     - The drivers' stability is judged only at rest, while a class-AB output's gm follows its line current.
+     - medium
+     - The crossover set by a fixed-bias stage and the boost on the output device alone, judged by phase margin under DC loads of 1, 10 and 100 times idle.
+     - phase-margin rows under load; overload rows at codes 0 and 7
+     - open: comes with the class-AB drivers, pending
+   * - 44
+     - Four channels do not fit the bank's power aim unless each stays near 29 nW, and a disabled channel's junctions leak up to about 0.8 nA at ff, 70 C.
+     - medium
+     - The channel's power with the detector and restore is 24.7 nW at tt. With en low the supply power is a row at tt and printed at every corner; no header cuts the supply, so the ff_hot figure is junction and subthreshold leakage.
+     - rows power and power_off at tt, power_off_corners at every corner
+     - closed for this channel: 24.7 nW at tt (power bench, signoff sim); 0.053 nW with en low at tt against 0.3 nW, 0.010 nW at ss_cold and 2.53 nW at ff_hot (enable bench, signoff sim on the restore's branch); the class-AB drivers' share is not yet in it

@@ -394,3 +394,19 @@ A copy of the 100-times deck with vbn, vkn, vbp and vkp each held by 1 kF (a tes
 | RANGE 0 to 1, 20 ms after the supply ramp | 32 ms | pre is still high |
 
 The margin bench (each follower's loop gain by the ratio of its line's impedance with the driver's own loop held and closed, at K codes 0, 2 and 7, both RANGE settings and DC loads of 1, 10 and 100 times the idle current) was run on the same design at tt with the flag's lines removed, a test copy not in CI. The worst phase margin was 67 degrees, on vkp at code 7 and RANGE=0, at rest; vbn, vkn and vbp kept 87, 84 and 74 degrees at worst. With 100 times its idle current drawn at DC the vkp follower had no crossover at all. These are small-signal margins at a fixed load: the class-A followers' failure under overload is one of current, not of margin.
+
+## Class-AB drivers not yet landed
+
+A first cut of class-AB line drivers (a sense unit 1.2 times a replica against an I0 pull-up, driving an extra sink or source on the output device alone, and an overload flag from long copies of the output devices) was merged and then taken out again. With it the bias bench's transient from power-up stopped at 33.7 ms at tt with "timestep too small": the flag stayed high through start-up, because the p copies' nodes sat at 0.7 to 1.05 V and 0.22 V against their thresholds, so pre never fell, and vbn jumped between 0.09 and 0.16 V in the last half millisecond (bias bench, tt, schematic). The drivers are being redesigned on their own, with the margin bench, and this landing keeps the class-A followers of the previous one. The overload rows therefore stay unmet and pending, with the figures of the section above.
+
+## Overload flag on the class-A followers
+
+Three attempts were made to take the fast restore's overload flag from the class-A followers alone, each in the bias bench at tt (schematic).
+
+| Attempt | Result |
+|---|---|
+| long copies of the four output devices (three 0.42/20 in series for the n lines) against I0-derived thresholds, a CMOS NAND to ovl | the transient stopped 7.4 us into the 10 us supply ramp; the inner nodes of the series copies and of the NAND stack have no path but gmin there |
+| single 0.42/20 copies and a wired OR of four pfets against an I0/8 sink | the supply ramp passed, but the vkn copy sat at its threshold at rest, a 1.5 I0 load step on vkn at 72 ms raised ovl slowly, and the transient stopped as ovl crossed the restart gate's threshold |
+| the vkn threshold raised four times and two inverters after the wired OR | the operating point was not found, by gmin or by source stepping, in the bias and overload benches |
+
+The flag waits for the class-AB drivers, whose boost devices carry the overload current and give a copy a clean level. ovl is tied low meanwhile, so the restore fires on en and on RANGE edges only.
