@@ -410,3 +410,19 @@ Three attempts were made to take the fast restore's overload flag from the class
 | the vkn threshold raised four times and two inverters after the wired OR | the operating point was not found, by gmin or by source stepping, in the bias and overload benches |
 
 The flag waits for the class-AB drivers, whose boost devices carry the overload current and give a copy a clean level. ovl is tied low meanwhile, so the restore fires on en and on RANGE edges only.
+
+## Large signals after the detector and the restore
+
+With the level-sensitive change detector and the fast restore on RANGE edges and en, the class-A followers kept (`signoff sim` of each bench, extracted integrator):
+
+| Row | Before | After |
+|---|---|---|
+| edge_rate, RANGE 0 to 1 to 0 with 1 ms ramps, tt | 799 ms | 181 ms |
+| edge_rate, ss_cold | | 174 ms |
+| mode_edge, tt, ss_cold, ff_hot | 448 ms, stopped by the supply guard, 502 ms | 448, 498 and 475 ms |
+| overload, 100-times step, ss_cold | oscillating to 0.97 uA (case 36) | no recovery within 600 ms, supply guard stop at 2.4 uA |
+| power, tt | 24.8 nW | 24.7 nW |
+| power with en low, tt, ss_cold, ff_hot | | 0.053, 0.010 and 2.53 nW |
+| settling after en rises, tt, ss_cold, ff_hot | | 314, 349 and 277 ms |
+
+The edge-rate run at tt took 2 minutes of transient where the design before the restore took 16 minutes for the overload and over 30 minutes for the RANGE edges at code 0, whose oscillation held the steps short. The ff_hot edge-rate figure and the edge-rate stretch rows come from the sign-off run.
