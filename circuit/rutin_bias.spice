@@ -190,13 +190,9 @@ xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * precharge timer and restore
 * t is held at vdd while en is low, after a range edge and while a line is overloaded, then
-* a copy of the mirror's own I0 discharges 0.69 pF, so pre cannot fall before the mirror conducts
-* a third of it to vss: t starts from 1.2 V at power-up, where the reference's own settling
-* already holds the timer back, and from vdd after a restart, when the lines slew from their
-* en clamps and the integrators' precharge needs them
-xct t vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcs t vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* I0/4, so ten times faster at range=1, as every loop is
+* a copy of the mirror's own I0 discharges 0.41 pF, so pre cannot fall before the mirror conducts
+xct t vdd sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
+* I0/4, 3.3 ms at range=1, where every loop is ten times faster
 xtd t nd tl vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * and no more than a copy of iref allows: pm starts low at power-up, and its surplus
 * alone emptied t within 6 ms at ff_hot. 16 times iref's w/l, so that only a reference
