@@ -52,10 +52,9 @@ xga gx pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17
 xgb gr pm gx vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=4.64 as=4.64 pd=17.16 ps=17.16
 * 10 pF
 xcf vqf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* bypass while pre is high and after every mode edge, a switch each
-xos vdd vss range k2 k1 k0 ir byp rng rutin_oneshot
+* bypass while pre is high and after every mode edge
+xos vdd vss range k2 k1 k0 pre ir byp rutin_oneshot
 xbyp vqf byp vq vq sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xbyq vqf pre vq vq sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * i0 diode for the followers' level shifters
 xnda ndx pm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=8 nf=6 ad=27.84 as=27.84 pd=97.16 ps=97.16
@@ -190,14 +189,10 @@ xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * precharge timer and restore
 * t is held at vdd while en is low, after a range edge and while a line is overloaded, then
-* a copy of the mirror's own I0 discharges 0.41 pF, so pre cannot fall before the mirror conducts
-xct t vdd sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
-* I0/4, 3.3 ms at range=1, where every loop is ten times faster
-xtd t nd tl vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=1.16 as=1.16 pd=5.16 ps=5.16
-* and no more than a copy of iref allows: pm starts low at power-up, and its surplus
-* alone emptied t within 6 ms at ff_hot. 16 times iref's w/l, so that only a reference
-* still far from its level holds the timer back
-xtl tl ir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=9.28 as=9.28 pd=33.16 ps=33.16
+* a copy of the mirror's own I0 discharges 0.69 pF, so pre cannot fall before the mirror conducts
+xct t vdd sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* I0/4, 33 ms at range=0 and 3.3 ms at range=1, where every loop is ten times faster
+xtd t nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * first stage limited to I0/6, so the slow ramp on t draws no crossover current
 xtn u t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xtp u pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=4.64 as=4.64 pd=17.16 ps=17.16
@@ -220,10 +215,7 @@ xr1 r1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xr2 r2 rng r1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xr3 rsb ovl r2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xr4 rsb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-* rng read against a copy of iref: the detector leaves it mid-rail at power-up until the
-* reference conducts, which held the timer 12 ms longer at ss_cold
-xr5 rsb rng r5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
-xr5l r5 ir vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xr5 rsb rng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xr6 rsb ovl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xr7 rs rsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xr8 rs rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
@@ -231,6 +223,6 @@ xr8 rs rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xrt t rsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xru u rs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
-* no overload flag yet: the class-a drivers have no output copy to take it from
+xtie1 rng vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xtie2 ovl vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 .ends rutin_bias
