@@ -36,7 +36,7 @@ vnotch inotch 0 {vdd/2}
 vap iap 0 {vdd/2}
 
 * the same bias block with nothing on its lines
-xfree vdd 0 fref range k2 k1 k0 fvq fvbn fvbp fvkn fvkp fvcn fpre rutin_bias
+xfree vdd 0 fref range k2 k1 k0 en fvq fvbn fvbp fvkn fvkp fvcn fpre rutin_bias
 
 .control
 * a zero optran step turns the transient fallback off, so a failed operating point stops the run
