@@ -233,9 +233,9 @@ The review of the plan reported the ten faults below, each shown with a failing 
    * - 37
      - A RANGE edge with a 1 ms ramp does not fire the edge-kicked one-shot, so vqf stays up to 98 mV from vq for a second and f0 reaches 15 times its setting.
      - high
-     - rutin_oneshot is a level-sensitive change detector: each of range and k2 to k0 against a delayed copy of itself on a 50 fF node, read by ratioed gates on copies of the reference current, retriggerable, with no static current once the pins rest.
-     - oneshot block bench (edges of 1 us to 10 ms, a retriggering pair, idle current) at every corner; edge-rate bench and row edge_rate, RANGE 0 to 1 to 0 with 1 ms ramps, and its stretch rows at 1 us, 100 us and 10 ms, at code 0 and on k0; planted fault delayed_copy_tied.patch, which ties the range pin's delayed copies to the pin, as a fault of edge_rate
-     - closed for the detector: every edge from 1 us to 10 ms fires byp at tt, ss_cold and ff_hot (oneshot bench); edge_rate 181 ms at tt and 174 ms at ss_cold against 799 ms before (edgerate bench, signoff sim, extracted integrator); the stretch rows and ff_hot are judged in the sign-off run
+     - A level-sensitive change detector (each pin against a delayed copy of itself, ratioed gates on copies of the reference current, no static current at rest) was built and met the edge-rate row, 181 ms at tt and 174 ms at ss_cold. With it the filter's operating point was not found at ff_hot at K code 1, at ss_cold at 70 C and in 3 of 20 mismatch samples, so it was taken out again (design notes, "Change detector and restore taken out").
+     - edge-rate bench and row edge_rate, RANGE 0 to 1 to 0 with 1 ms ramps, and its stretch rows at 1 us, 100 us and 10 ms, at code 0 and on k0
+     - open: 799 ms at tt with the edge-kicked one-shot (edgerate bench, signoff sim, extracted integrator), pending
    * - 38
      - The followers have little margin: vbn and vkn rebound by 91 and 83% at ss, 1.62 V, 0 C with the passives low, vbn rings at 16 kHz during start-up at code 7, RANGE=1, and code 7 at RANGE=0 stops as pre falls. Their compensation is a MIM capacitor that shrinks with the passives.
      - medium
@@ -245,21 +245,21 @@ The review of the plan reported the ten faults below, each shown with a failing 
    * - 39
      - A RANGE edge moves vq by 76 to 95 mV while the integrators' states stay, so the loop restarts three decades of sinh from rest, and at ss_cold it oscillated.
      - high
-     - The fast restore: the change detector's rng output joins en in a restart gate that holds the precharge timer at vdd, so the integrators are precharged to the new vq and the reference filter is bypassed; the timer then releases pre after 33 ms at RANGE=0 and 3.3 ms at RANGE=1, discharged by a copy of the mirror's own I0.
+     - A fast restore: the change detector's rng output joined en in a restart gate that held the precharge timer at vdd, so the integrators were precharged to the new vq. It met mode_edge at every corner (448, 498 and 475 ms at tt, ss_cold and ff_hot) and left with the detector of case 37.
      - rows mode_edge and edge_rate at every corner
-     - closed: mode_edge 448, 498 and 475 ms at tt, ss_cold and ff_hot against 600 ms (modeedge bench, signoff sim, extracted integrator)
+     - open: mode_edge at ss_cold still stops on the supply guard with the edge-kicked one-shot, pending
    * - 40
      - A channel that is off drifts: vq decays, pm floats to vdd, vqf and the states move on their junctions, and pre stays latched low, so enabling it restarts nothing.
      - high
-     - An en pin on rutin_filter. With en low the reference is opened, pm is pulled to vdd, the drivers' gates are clamped so that no line carries current, and the restart gate holds pre and byp high and the timer at vdd; en high replays power-up through the same restore. Trim writes belong to the bank and are not built.
+     - An en pin on rutin_filter. With en low the reference is opened, pm is pulled to vdd, the drivers' gates are clamped so that no line carries current, and pre and byp are held high with the timer at vdd; en high replays power-up, with the timer discharged from a copy of the mirror's own I0. Trim writes belong to the bank and are not built.
      - enable bench: en low with vqf and both states preset 0.2 V from vq, then en high, at every corner; rows enable_settle, power_off and power_off_corners
-     - closed for en: every output within 2% of I0 of rest 314, 349 and 277 ms after en rises at tt, ss_cold and ff_hot against 500 ms (enable bench, signoff sim on the restore's branch, extracted integrator)
+     - closed for en: every output within 2% of I0 of rest 296, 345 and 263 ms after en rises at tt, ss_cold and ff_hot against 500 ms (enable bench, signoff sim, extracted integrator)
    * - 41
      - Recovery by ring-down is too slow: 455 to 505 ms at ss_cold from a 100-times step or burst, 1.5 s at code 0, and 1.06 s at code 0 from the states a RANGE edge leaves.
      - high
-     - One restart path, the fast restore of case 39, fired by en, by a RANGE edge and by an overload flag from copies of the drivers' output devices. The flag is not built: three attempts on the class-A followers failed (design notes, "Overload flag on the class-A followers"), and it waits for the class-AB drivers.
+     - One restart path fired by en, by a RANGE edge and by an overload flag from copies of the drivers' output devices. The en path is built. The RANGE path was built and taken out (case 37), and the flag is not built: three attempts on the class-A followers failed (design notes, "Overload flag on the class-A followers").
      - overload and edge-rate benches at K codes 0, 2 and 7
-     - open for overloads, pending; closed for RANGE edges (case 39)
+     - open, pending
    * - 43
      - The drivers' stability is judged only at rest, while a class-AB output's gm follows its line current.
      - medium
@@ -269,6 +269,6 @@ The review of the plan reported the ten faults below, each shown with a failing 
    * - 44
      - Four channels do not fit the bank's power aim unless each stays near 29 nW, and a disabled channel's junctions leak up to about 0.8 nA at ff, 70 C.
      - medium
-     - The channel's power with the detector and restore is 24.7 nW at tt. With en low the supply power is a row at tt and printed at every corner; no header cuts the supply, so the ff_hot figure is junction and subthreshold leakage.
+     - With en low the supply power is a row at tt and printed at every corner; no header cuts the supply, so the ff_hot figure is junction and subthreshold leakage.
      - rows power and power_off at tt, power_off_corners at every corner
-     - closed for this channel: 24.7 nW at tt (power bench, signoff sim); 0.053 nW with en low at tt against 0.3 nW, 0.010 nW at ss_cold and 2.53 nW at ff_hot (enable bench, signoff sim on the restore's branch); the class-AB drivers' share is not yet in it
+     - closed for the disabled channel: 0.19 nW with en low at tt against 0.3 nW, 0.049 nW at ss_cold and 4.13 nW at ff_hot (enable bench, signoff sim); the class-AB drivers' share of the 29 nW aim is not yet known

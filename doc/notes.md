@@ -409,11 +409,11 @@ Three attempts were made to take the fast restore's overload flag from the class
 | single 0.42/20 copies and a wired OR of four pfets against an I0/8 sink | the supply ramp passed, but the vkn copy sat at its threshold at rest, a 1.5 I0 load step on vkn at 72 ms raised ovl slowly, and the transient stopped as ovl crossed the restart gate's threshold |
 | the vkn threshold raised four times and two inverters after the wired OR | the operating point was not found, by gmin or by source stepping, in the bias and overload benches |
 
-The flag waits for the class-AB drivers, whose boost devices carry the overload current and give a copy a clean level. ovl is tied low meanwhile, so the restore fires on en and on RANGE edges only.
+The flag waits for the class-AB drivers, whose boost devices carry the overload current and give a copy a clean level. ovl is tied low meanwhile.
 
-## Large signals after the detector and the restore
+## Change detector and restore taken out
 
-With the level-sensitive change detector and the fast restore on RANGE edges and en, the class-A followers kept (`signoff sim` of each bench, extracted integrator):
+A level-sensitive change detector replaced the edge-kicked one-shot on a branch (each pin against a delayed copy of itself on a 50 fF node, ratioed gates on copies of iref, an nfet-read timer, retriggerable), and its rng output restarted the precharge through a gate with en. Merged with the bias block, its first cut stopped the bias bench's transient at 41 ms, as pre fell, with "timestep too small"; pre was then ored in at a second bypass switch, rng read against a copy of iref, and the timer held back by an iref copy, after which the bias, start-up and enable benches ran at the three corners. With it, and the class-A followers kept (`signoff sim` of each bench, extracted integrator):
 
 | Row | Before | After |
 |---|---|---|
@@ -425,4 +425,6 @@ With the level-sensitive change detector and the fast restore on RANGE edges and
 | power with en low, tt, ss_cold, ff_hot | | 0.053, 0.010 and 2.53 nW |
 | settling after en rises, tt, ss_cold, ff_hot | | 314, 349 and 277 ms |
 
-The edge-rate run at tt took 2 minutes of transient where the design before the restore took 16 minutes for the overload and over 30 minutes for the RANGE edges at code 0, whose oscillation held the steps short. The ff_hot edge-rate figure and the edge-rate stretch rows come from the sign-off run.
+With the edge-kicked one-shot, which this landing keeps, the enable bench gives 296, 345 and 263 ms after en rises and 0.19, 0.049 and 4.13 nW with en low at tt, ss_cold and ff_hot.
+
+The edge-rate run at tt took 2 minutes of transient. The whole sign-off run then failed: the filter's operating point was not found in the ac bench at ff_hot at K code 1 (the first two codes converged, and source stepping failed as well), in the ac5 bench at ss_cold at 70 C, and in 3 of the 20 mismatch samples, where the previous one-shot converges everywhere. There was no time left in that landing to find which of the detector's nodes Newton could not settle, so the detector and the restore were taken out again and the edge-kicked one-shot is back; its edge-rate and mode-edge rows are pending. The detector's design stays in the history of the repository. The same sign-off run found the lines bench's unloaded bias block without the en pin, fixed since.
