@@ -188,7 +188,7 @@ xien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 
 * precharge timer and restore
-* t is held at vdd while en is low, after a range edge and while a line is overloaded, then
+* t is held at vdd while en is low, then
 * a copy of the mirror's own I0 discharges 0.69 pF, so pre cannot fall before the mirror conducts
 xct t vdd sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 * I0/4, 33 ms at range=0 and 3.3 ms at range=1, where every loop is ten times faster
@@ -223,6 +223,8 @@ xr8 rs rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xrt t rsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xru u rs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
+* the restart gate's range-edge and overload inputs are held low: neither the change
+* detector nor the overload flag is in this design yet
 xtie1 rng vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 xtie2 ovl vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.24 as=0.24 pd=2 ps=2
 .ends rutin_bias
