@@ -33,10 +33,10 @@ eout iout 0 vq 0 1
 xdut vdd 0 i1 i2 iout vq vbn vbp rutin_muldiv
 
 * wiring of the drawn core
-cwsa xdut.sa 0 25f
-cwsb xdut.sb 0 25f
-cwda xdut.da 0 60f
-cwdb xdut.db 0 60f
+cwsa xdut.sa 0 23f
+cwsb xdut.sb 0 21f
+cwda xdut.da 0 61f
+cwdb xdut.db 0 61f
 
 iina 0 xdut.sa dc 0 ac 1
 iinb 0 xdut.sb dc 0 ac 0

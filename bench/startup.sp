@@ -5,7 +5,10 @@ RUTIN start-up from a supply ramp with every capacitor discharged
 .param iref27=150p
 .param range_level=0 k2_level=0 k1_level=1 k0_level=0
 
-.option abstol=1e-16 gmin=1e-15 chgtol=1e-20 reltol=1e-5
+.option abstol=1e-16 gmin=1e-15 reltol=1e-5
+* the divider's followers ring during the ramp, and at chgtol=1e-20 the step stalled there at tt;
+* at 1e-16 ss_cold and ff_hot settle the same to 0.01 ms
+.option chgtol=1e-16
 * trapezoidal integration rings on the held outputs, a constant +-60 pA from step to step
 .option method=gear
 * the filter's operating point can take more than the default 100 newton steps

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). Lines 21 and 22 are the set-up on a fresh machine and the crossings, lines 23 to 28 the cases met in building the model and the datasheet, lines 29 to 34 a review of the bias lines, the loop's distortion and the mismatch spread, line 35 the repairs of that review, and lines 36 to 44 the reviews of large signals and of the plan for the four-channel bank (line 42, the trim range, belongs to the bank and is not listed). This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
+The review of the plan reported the ten faults below, each shown with a failing case, a second reading added five more, and a review of the first cut added five (16 to 20). Lines 21 and 22 are the set-up on a fresh machine and the crossings, lines 23 to 28 the cases met in building the model and the datasheet, lines 29 to 34 a review of the bias lines, the loop's distortion and the mismatch spread, line 35 the repairs of that review, and lines 36 to 44 the reviews of large signals and of the plan for the four-channel bank (line 42, the trim range, belongs to the bank and is not listed), and line 45 is a fault found in the built divider. This table records how the design answers each one and which test or run covers it. A finding stays open until that test or run passes.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - high
      - The bias block holds pre high after power-up. Each integrator then settles its output to vq through a local diode pair ten times the unit size, enabled only while pre is high.
      - row startup, supply ramp from 0 V with every capacitor discharged
-     - closed: startup 189 to 347 ms at the corners (sign-off run, extracted integrator)
+     - closed: startup 188 to 248 ms at the corners (sign-off run, extracted integrator)
    * - 3
      - An unweighted BP output has a gain of 1/K (+6 dB) at f0.
      - high
@@ -78,7 +78,7 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - high
      - Each integrator charges its own capacitor from a local diode pair of ten units that settles to vq in about 1 ms. pre falls only after a timer of tens of milliseconds that starts once the bias lines are up.
      - row startup
-     - closed: startup met at every corner, pre falls at 31 to 46 ms
+     - closed for start-up: startup met at every corner; pre falls at 5.7 to 60.3 ms, below its 15 ms bound at ff_hot, pending (sign-off run)
    * - 12
      - A start-up bench that settles against the record's own end passes a filter stuck in the hang-up state.
      - high
@@ -174,7 +174,7 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - low
      - The next stages ramp with the supply.
      - row startup
-     - closed: 189 to 347 ms (sign-off run)
+     - closed: 188 to 248 ms (sign-off run)
    * - 28
      - A datasheet figure copied by hand can drift from the sign-off run.
      - low
@@ -272,3 +272,9 @@ The review of the plan reported the ten faults below, each shown with a failing 
      - With en low the supply power is a row at tt and printed at every corner; no header cuts the supply, so the ff_hot figure is junction and subthreshold leakage.
      - rows power and power_off at tt, power_off_corners at every corner
      - closed for the disabled channel: 0.19 nW with en low at tt against 0.3 nW, 0.049 nW at ss_cold and 4.13 nW at ff_hot (enable bench, signoff sim); the class-AB drivers' share of the 29 nW aim is not yet known
+   * - 45
+     - The divider's followers lose damping as i2 grows, to a right-half-plane pair at 600 I0; the tt start-up run stalls.
+     - medium
+     - Three dampings met it but stopped RANGE edges settling at tt, so were left out.
+     - muldiv bench
+     - open, pending

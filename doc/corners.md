@@ -10,7 +10,7 @@ The runs were these commands, from the project's root, on the netlists named:
 | mismatch | `signoff sim signoff/rutin.toml ac --corner tt --samples 20 -j 2 --out build/corners/mismatch` | extracted, schematic |
 | levels | `signoff sim build/corners/levels.toml twotone_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/corners/levels` | extracted, schematic |
 
-The run ended at 2026-12-23 11:01 UTC, and took 21.1 minutes on two cores.
+The run ended at 2026-12-24 19:41 UTC, and took 21.8 minutes on two cores.
 
 A run that stopped shows its first error in the Run column and the figures it printed before it stopped.
 
@@ -18,136 +18,136 @@ A run that stopped shows its first error in the Run column and the figures it pr
 
 | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 14.77 | 2.015 | 0.04867 | 9.504 | 1.998 | 0.144 | -0.02109 | -0.02857 | ran |
-| ff | 1.62 | 70 | low | 14.71 | 2.045 | -0.07937 | 9.816 | 2.017 | 0.1228 | -0.0002913 | 0.01932 | ran |
-| ff | 1.98 | 0 | low | 14.83 | 2.015 | 0.05175 | 9.503 | 1.998 | 0.1468 | -0.007238 | -0.01499 | ran |
-| ff | 1.98 | 70 | low | 14.76 | 2.045 | -0.07593 | 9.814 | 2.017 | 0.1256 | 0.01831 | 0.0379 | ran |
-| ss | 1.62 | 0 | high | 11.8 | 1.979 | -0.134 | 9.585 | 1.959 | -0.05089 | -0.02743 | -0.03152 | ran |
-| ss | 1.62 | 70 | high | 11.87 | 2.012 | -0.2027 | 9.796 | 1.978 | -0.06419 | -0.009917 | -0.005338 | ran |
-| ss | 1.98 | 0 | high | 11.85 | 1.979 | -0.131 | 9.583 | 1.959 | -0.04797 | -0.01272 | -0.0171 | ran |
-| ss | 1.98 | 70 | high | 11.91 | 2.012 | -0.1998 | none | none | none | 0.007704 | 0.01231 | Error: The operating point could not be simulated successfully. |
-| tt | 1.62 | 0 | typical | 13.15 | 1.995 | -0.05003 | 9.544 | 1.976 | 0.03861 | -0.02433 | -0.03017 | ran |
-| tt | 1.62 | 70 | typical | 13.18 | 2.027 | -0.1422 | 9.796 | 1.996 | 0.0219 | -0.00552 | 0.004568 | ran |
-| tt | 1.98 | 0 | typical | 13.21 | 1.995 | -0.047 | 9.543 | 1.976 | 0.04143 | -0.01005 | -0.01618 | ran |
-| tt | 1.98 | 70 | typical | 13.22 | 2.027 | -0.1392 | none | none | none | 0.01239 | 0.02248 | Error: The operating point could not be simulated successfully. |
+| ff | 1.62 | 0 | low | 14.77 | 2.015 | 0.04876 | 9.504 | 1.998 | 0.1441 | -0.02144 | -0.02909 | ran |
+| ff | 1.62 | 70 | low | 14.49 | 2.052 | -0.07977 | 9.857 | 2.018 | 0.1228 | -0.02613 | -0.0195 | ran |
+| ff | 1.98 | 0 | low | 14.83 | 2.015 | 0.05185 | 9.503 | 1.998 | 0.1469 | -0.007572 | -0.01551 | ran |
+| ff | 1.98 | 70 | low | 14.54 | 2.052 | -0.07614 | 9.856 | 2.018 | 0.1252 | -0.007356 | -0.000704 | ran |
+| ss | 1.62 | 0 | high | 11.8 | 1.979 | -0.134 | 9.585 | 1.959 | -0.05088 | -0.0276 | -0.03176 | ran |
+| ss | 1.62 | 70 | high | 11.76 | 2.016 | -0.2027 | 9.819 | 1.979 | -0.06409 | -0.02395 | -0.02666 | ran |
+| ss | 1.98 | 0 | high | 11.85 | 1.979 | -0.131 | 9.584 | 1.959 | -0.04795 | -0.01287 | -0.01733 | ran |
+| ss | 1.98 | 70 | high | 11.8 | 2.015 | -0.1998 | 9.819 | 1.979 | -0.06181 | -0.006256 | -0.008911 | ran |
+| tt | 1.62 | 0 | typical | 13.15 | 1.995 | -0.04999 | 9.545 | 1.976 | 0.03861 | -0.02451 | -0.03046 | ran |
+| tt | 1.62 | 70 | typical | 13.03 | 2.032 | -0.1424 | 9.825 | 1.996 | 0.02154 | -0.02362 | -0.02277 | ran |
+| tt | 1.98 | 0 | typical | 13.21 | 1.995 | -0.04695 | 9.544 | 1.976 | 0.04143 | -0.01026 | -0.0165 | ran |
+| tt | 1.98 | 70 | typical | 13.07 | 2.032 | -0.139 | 9.824 | 1.997 | 0.02417 | -0.005604 | -0.004722 | ran |
 
 ## twotone, sweep run
 
 | Process | Supply (V) | Temp (C) | Passives | IMD3 (%) | IMD2 (%) | signal (pA rms) | noise (pA rms) | SNR (dB) | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 0.4851 | 0.4736 | 107.6 | 0.2326 | 53.31 | ran |
-| ff | 1.62 | 70 | low | 0.2326 | 1.122 | 105.4 | 0.2661 | 51.96 | ran |
-| ff | 1.98 | 0 | low | 0.4757 | 0.4673 | 106.7 | 0.2335 | 53.2 | ran |
-| ff | 1.98 | 70 | low | 0.2266 | 1.119 | 104.8 | 0.2669 | 51.88 | ran |
-| ss | 1.62 | 0 | high | 0.6757 | 0.7086 | 145.9 | 0.214 | 56.67 | ran |
-| ss | 1.62 | 70 | high | 0.4283 | 1.048 | 143.9 | 0.2462 | 55.33 | ran |
-| ss | 1.98 | 0 | high | 0.6739 | 0.6977 | 145.7 | 0.2149 | 56.63 | ran |
-| ss | 1.98 | 70 | high | 0.4236 | 1.044 | 143.7 | 0.247 | 55.3 | ran |
-| tt | 1.62 | 0 | typical | 0.6564 | 0.58 | 132.7 | 0.2226 | 55.5 | ran |
-| tt | 1.62 | 70 | typical | 0.3651 | 1.072 | 129.6 | 0.2556 | 54.1 | ran |
-| tt | 1.98 | 0 | typical | 0.6484 | 0.5693 | 131.8 | 0.2236 | 55.41 | ran |
-| tt | 1.98 | 70 | typical | 0.3579 | 1.067 | 129 | 0.2563 | 54.03 | ran |
+| ff | 1.62 | 0 | low | 0.4855 | 0.4738 | 107.7 | 0.2326 | 53.31 | ran |
+| ff | 1.62 | 70 | low | 0.2699 | 1.12 | 108.6 | 0.2625 | 52.34 | ran |
+| ff | 1.98 | 0 | low | 0.4762 | 0.4675 | 106.8 | 0.2335 | 53.2 | ran |
+| ff | 1.98 | 70 | low | 0.2626 | 1.117 | 108 | 0.2632 | 52.26 | ran |
+| ss | 1.62 | 0 | high | 0.6757 | 0.7088 | 145.9 | 0.2139 | 56.67 | ran |
+| ss | 1.62 | 70 | high | 0.4398 | 1.044 | 144.3 | 0.2442 | 55.43 | ran |
+| ss | 1.98 | 0 | high | 0.6739 | 0.6978 | 145.7 | 0.2148 | 56.63 | ran |
+| ss | 1.98 | 70 | high | 0.4341 | 1.04 | 144.2 | 0.245 | 55.4 | ran |
+| tt | 1.62 | 0 | typical | 0.6566 | 0.5802 | 132.7 | 0.2226 | 55.5 | ran |
+| tt | 1.62 | 70 | typical | 0.3922 | 1.073 | 131.8 | 0.253 | 54.33 | ran |
+| tt | 1.98 | 0 | typical | 0.6486 | 0.5695 | 131.8 | 0.2235 | 55.41 | ran |
+| tt | 1.98 | 70 | typical | 0.3847 | 1.068 | 131.2 | 0.2538 | 54.27 | ran |
 
 ## twotone_r1, sweep run
 
 | Process | Supply (V) | Temp (C) | Passives | f0 ratio | f1 (Hz) | f2 (Hz) | IMD3 (%) | IMD2 (%) | noise (pA rms) | SNR (dB) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 0 | low | 9.504 | 105 | 115 | 1.404 | 1.983 | 2.236 | 54.05 | ran |
-| ff | 1.62 | 70 | low | 9.816 | 110 | 120 | 0.6114 | 0.1976 | 2.609 | 52.8 | ran |
-| ff | 1.98 | 0 | low | 9.503 | 105 | 115 | 1.385 | 2.001 | 2.245 | 53.95 | ran |
-| ff | 1.98 | 70 | low | 9.814 | 110 | 120 | 0.6034 | 0.1936 | 2.616 | 52.72 | ran |
+| ff | 1.62 | 0 | low | 9.504 | 105 | 115 | 1.405 | 1.982 | 2.236 | 54.06 | ran |
+| ff | 1.62 | 70 | low | 9.857 | 110 | 120 | 0.6397 | 0.2081 | 2.585 | 53.07 | ran |
+| ff | 1.98 | 0 | low | 9.503 | 105 | 115 | 1.385 | 2 | 2.245 | 53.95 | ran |
+| ff | 1.98 | 70 | low | 9.856 | 110 | 120 | 0.6316 | 0.2037 | 2.593 | 52.99 | ran |
 | ss | 1.62 | 0 | high | 9.585 | 105 | 115 | 1.409 | 1.225 | 2.073 | 57.05 | ran |
-| ss | 1.62 | 70 | high | 9.796 | 110 | 120 | 0.7152 | 0.3924 | 2.415 | 55.73 | ran |
-| ss | 1.98 | 0 | high | 9.583 | 105 | 115 | 1.393 | 1.244 | 2.082 | 57.01 | ran |
-| ss | 1.98 | 70 | high | 9.796 | 110 | 120 | 0.7089 | 0.386 | 2.422 | 55.7 | ran |
-| tt | 1.62 | 0 | typical | 9.544 | 105 | 115 | 1.606 | 1.554 | 2.148 | 56.07 | ran |
-| tt | 1.62 | 70 | typical | 9.796 | 110 | 120 | 0.7622 | 0.2904 | 2.504 | 54.81 | ran |
-| tt | 1.98 | 0 | typical | 9.543 | 105 | 115 | 1.6 | 1.573 | 2.157 | 55.99 | ran |
-| tt | 1.98 | 70 | typical | none | none | none | none | none | none | none | Error: The operating point could not be simulated successfully. |
+| ss | 1.62 | 70 | high | 9.819 | 110 | 120 | 0.7283 | 0.4009 | 2.402 | 55.78 | ran |
+| ss | 1.98 | 0 | high | 9.584 | 105 | 115 | 1.393 | 1.244 | 2.082 | 57.01 | ran |
+| ss | 1.98 | 70 | high | 9.819 | 110 | 120 | 0.7215 | 0.3945 | 2.409 | 55.75 | ran |
+| tt | 1.62 | 0 | typical | 9.545 | 105 | 115 | 1.606 | 1.554 | 2.148 | 56.07 | ran |
+| tt | 1.62 | 70 | typical | 9.825 | 110 | 120 | 0.7713 | 0.3023 | 2.487 | 54.96 | ran |
+| tt | 1.98 | 0 | typical | 9.544 | 105 | 115 | 1.6 | 1.572 | 2.157 | 55.99 | ran |
+| tt | 1.98 | 70 | typical | 9.824 | 110 | 120 | 0.7668 | 0.2957 | 2.495 | 54.9 | ran |
 
 ## Rows as signoff judged them, sweep run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 |  | Hz |  |  |  | not measured |
-| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 |  |  |  |  |  | not measured |
-| band-pass Q | at least 1.6, at most 2.4 |  |  |  |  |  | not measured |
-| band-pass gain at f0 | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| IMD3 at full scale, tones at 11 and 12 Hz | at most 1 | 0.67568 | % | ss_cold temp=0.0 vdd=1.62 | 0.22664 | 0.67568 | met on the schematic |
-| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) | at least 50 | 51.878 | dB | ff_hot temp=70.0 vdd=1.98 | 51.878 | 56.673 | met on the schematic |
-| dynamic range at typical | at least 56 | 51.878 | dB | ff_hot temp=70.0 vdd=1.98 | 51.878 | 56.673 | missed on the schematic (stretch) |
-| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
-| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
-| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 |  |  |  |  |  | not measured (stretch) |
-| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 |  |  |  |  |  | not measured (stretch) |
-| Q at RANGE=1 | at least 1.6, at most 2.4 |  |  |  |  |  | not measured (stretch) |
-| band-pass gain at f0, RANGE=1 | at least -1, at most 1 |  | dB |  |  |  | not measured (stretch) |
-| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet | no limit | 0.58001 | % | tt temp=0.0 vdd=1.62 | 0.46728 | 1.1221 | measured on the schematic (stretch) |
-| the bias block's share of the output noise power, 0.5 to 50 Hz (.noise estimate) | at most 10 | 5.8591 | % | ss_cold temp=0.0 vdd=1.62 | 5.5409 | 5.8591 | met on the schematic (stretch) |
-| IMD3 at RANGE=1, tones and level scaled with f0 and I0 | at most 1 |  | % |  |  |  | not measured (stretch) |
-| SNR at RANGE=1 over the scaled band (noise estimated by .noise) | at least 50 |  | dB |  |  |  | not measured (stretch) |
+| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 14.828 | Hz | ff_hot temp=0.0 vdd=1.98 | 11.763 | 14.828 | met on the schematic |
+| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.5035 |  | ff_hot temp=0.0 vdd=1.98 | 9.5035 | 9.8566 | met on the schematic |
+| band-pass Q | at least 1.6, at most 2.4 | 2.0518 |  | ff_hot temp=70.0 vdd=1.62 | 1.9788 | 2.0518 | met on the schematic |
+| band-pass gain at f0 | at least -1, at most 1 | -0.20273 | dB | ss_cold temp=70.0 vdd=1.62 | -0.20273 | 0.051848 | met on the schematic |
+| IMD3 at full scale, tones at 11 and 12 Hz | at most 1 | 0.67571 | % | ss_cold temp=0.0 vdd=1.62 | 0.26262 | 0.67571 | met on the schematic |
+| full-scale rms over output noise from 0.5 to 50 Hz (noise estimated by .noise) | at least 50 | 52.259 | dB | ff_hot temp=70.0 vdd=1.98 | 52.259 | 56.674 | met on the schematic |
+| dynamic range at typical | at least 56 | 52.259 | dB | ff_hot temp=70.0 vdd=1.98 | 52.259 | 56.674 | missed on the schematic (stretch) |
+| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.027597 | mV | ss_cold temp=0.0 vdd=1.62 | -0.027597 | -0.005604 | met on the schematic (stretch) |
+| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.031762 | mV | ss_cold temp=0.0 vdd=1.62 | -0.031762 | -0.000704 | met on the schematic (stretch) |
+| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.2998 |  | ff_hot temp=70.0 vdd=1.62 | 3.0837 | 3.2998 | met on the schematic (stretch) |
+| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1536 |  | ss_cold temp=0.0 vdd=1.62 | 1.1536 | 1.1677 | met on the schematic (stretch) |
+| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9586 |  | ss_cold temp=0.0 vdd=1.62 | 1.9586 | 2.0182 | met on the schematic (stretch) |
+| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.14686 | dB | ff_hot temp=0.0 vdd=1.98 | -0.064088 | 0.14686 | met on the schematic (stretch) |
+| worse of the f1 + f2 and f2 - f1 products at full scale, stated in the datasheet | no limit | 0.58022 | % | tt temp=0.0 vdd=1.62 | 0.46748 | 1.1202 | measured on the schematic (stretch) |
+| the bias block's share of the output noise power, 0.5 to 50 Hz (.noise estimate) | at most 10 | 5.8586 | % | ss_cold temp=0.0 vdd=1.62 | 5.5758 | 5.8586 | met on the schematic (stretch) |
+| IMD3 at RANGE=1, tones and level scaled with f0 and I0 | at most 1 | 1.6059 | % | tt temp=0.0 vdd=1.62 | 0.63157 | 1.6059 | missed on the schematic (stretch) |
+| SNR at RANGE=1 over the scaled band (noise estimated by .noise) | at least 50 | 52.994 | dB | ff_hot temp=70.0 vdd=1.98 | 52.994 | 57.05 | met on the schematic (stretch) |
 
 ## ac, mismatch run
 
 | Sample | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nominal | tt | 1.8 | 27 | typical | 13.21 | 1.998 | -0.06365 | 9.667 | 1.986 | 0.0398 | -0.00962 | -0.006833 | ran |
-| 1 | tt | 1.8 | 27 | typical | 12.71 | 2.119 | -0.005968 | 9.77 | 2.101 | 0.09465 | 1.733 | 0.08174 | ran |
-| 2 | tt | 1.8 | 27 | typical | 13.21 | 1.928 | -0.2678 | 9.663 | 1.914 | -0.1751 | -0.1928 | 0.4407 | ran |
-| 3 | tt | 1.8 | 27 | typical | 13.47 | 2.196 | 0.312 | 9.668 | 2.157 | 0.3994 | -0.9465 | 0.9033 | ran |
-| 4 | tt | 1.8 | 27 | typical | 14.05 | 2.036 | -0.03634 | 9.563 | 2.021 | 0.07018 | -1.193 | 0.08118 | ran |
-| 5 | tt | 1.8 | 27 | typical | 13.77 | 1.999 | 0.5773 | 9.571 | 1.991 | 0.6311 | 1.762 | 1.366 | ran |
-| 6 | tt | 1.8 | 27 | typical | 12.58 | 1.962 | -0.593 | 9.713 | 1.948 | -0.4342 | 0.8457 | -1.193 | ran |
-| 7 | tt | 1.8 | 27 | typical | 12.47 | 1.954 | -0.07498 | 9.798 | 1.945 | 0.02223 | -0.6468 | -1.292 | ran |
-| 8 | tt | 1.8 | 27 | typical | 13.78 | 2.023 | 0.3257 | 9.581 | 2.015 | 0.4161 | 0.2909 | 3.659 | ran |
-| 9 | tt | 1.8 | 27 | typical | 12.91 | 1.969 | 0.1739 | 9.735 | 1.968 | 0.2638 | 2.754 | 3.398 | ran |
-| 10 | tt | 1.8 | 27 | typical | 13.87 | 1.844 | 0.2132 | 9.676 | 1.851 | 0.2928 | 1.693 | 1.461 | ran |
-| 11 | tt | 1.8 | 27 | typical | 13.2 | 1.993 | -0.226 | 9.796 | 1.973 | -0.09479 | 1.172 | -0.3483 | ran |
-| 12 | tt | 1.8 | 27 | typical | 13.42 | 1.906 | -0.08276 | 9.654 | 1.9 | 0.04156 | -0.8544 | 3.531 | ran |
-| 13 | tt | 1.8 | 27 | typical | 12.85 | 1.865 | -0.5015 | 9.613 | 1.871 | -0.3858 | -0.7058 | -0.0783 | ran |
-| 14 | tt | 1.8 | 27 | typical | 13.5 | 2.118 | -0.1494 | 9.587 | 2.096 | 0.001943 | 2.432 | -1.934 | ran |
-| 15 | tt | 1.8 | 27 | typical | 13.56 | 1.95 | -0.3551 | 9.623 | 1.945 | -0.2276 | -0.2295 | 1.365 | ran |
-| 16 | tt | 1.8 | 27 | typical | 12.66 | 1.804 | -0.2798 | 9.775 | 1.82 | -0.1622 | 1.524 | 1.128 | ran |
-| 17 | tt | 1.8 | 27 | typical | 12.73 | 1.973 | 0.3321 | 9.7 | 1.971 | 0.4245 | 2.061 | 2.139 | ran |
-| 18 | tt | 1.8 | 27 | typical | 12.74 | 2.123 | -0.09952 | 9.639 | 2.102 | -0.01117 | -0.8551 | -3.202 | ran |
-| 19 | tt | 1.8 | 27 | typical | 12.7 | 1.972 | -0.289 | 9.709 | 1.957 | -0.1504 | 3.538 | -5.085 | ran |
-| 20 | tt | 1.8 | 27 | typical | 13.22 | 2.149 | 0.01632 | 9.667 | 2.127 | 0.1637 | 0.6899 | 1.369 | ran |
+| nominal | tt | 1.8 | 27 | typical | 13.2 | 1.998 | -0.06347 | 9.669 | 1.986 | 0.03972 | -0.01088 | -0.008718 | ran |
+| 1 | tt | 1.8 | 27 | typical | 13.3 | 2.081 | -0.02489 | 9.728 | 2.058 | 0.08644 | -0.5812 | -1.246 | ran |
+| 2 | tt | 1.8 | 27 | typical | 13.27 | 1.941 | -0.03133 | 9.646 | 1.934 | 0.08543 | 2.473 | -1.17 | ran |
+| 3 | tt | 1.8 | 27 | typical | 12.78 | 2.134 | -0.0814 | 9.725 | 2.111 | 0.03734 | 1.577 | 0.4585 | ran |
+| 4 | tt | 1.8 | 27 | typical | 13.51 | 2.04 | 0.2399 | 9.577 | 2.031 | 0.3108 | 0.2686 | 2.325 | ran |
+| 5 | tt | 1.8 | 27 | typical | 12.85 | 1.969 | -0.3582 | 9.808 | 1.969 | -0.2207 | -0.8298 | 2.7 | ran |
+| 6 | tt | 1.8 | 27 | typical | 13.76 | 2.225 | 0.1645 | 9.64 | 2.195 | 0.2495 | -1.864 | -2.614 | ran |
+| 7 | tt | 1.8 | 27 | typical | 13.37 | 2.107 | 0.264 | 9.664 | 2.092 | 0.2954 | 1.522 | -1.5 | ran |
+| 8 | tt | 1.8 | 27 | typical | 12.9 | 1.957 | -0.2588 | 9.765 | 1.954 | -0.1244 | 0.4261 | -0.5683 | ran |
+| 9 | tt | 1.8 | 27 | typical | 12.53 | 1.954 | -0.3412 | 9.659 | 1.946 | -0.2361 | -0.1765 | -4.634 | ran |
+| 10 | tt | 1.8 | 27 | typical | 13.67 | 1.916 | 0.1732 | 9.65 | 1.92 | 0.2702 | 1.792 | 0.6581 | ran |
+| 11 | tt | 1.8 | 27 | typical | 13.97 | 1.938 | 0.01917 | 9.602 | 1.927 | 0.1113 | 1.727 | -0.06869 | ran |
+| 12 | tt | 1.8 | 27 | typical | 12.63 | 2.001 | -0.1632 | 9.717 | 1.988 | -0.0272 | 1.843 | 0.1363 | ran |
+| 13 | tt | 1.8 | 27 | typical | 12.61 | 1.883 | -0.3217 | 9.701 | 1.875 | -0.229 | 0.7435 | -1.449 | ran |
+| 14 | tt | 1.8 | 27 | typical | 13.61 | 1.81 | 0.2225 | 9.659 | 1.822 | 0.3154 | -0.1501 | 3.408 | ran |
+| 15 | tt | 1.8 | 27 | typical | 12.27 | 2.087 | -0.1452 | 9.834 | 2.066 | -0.01362 | 0.9051 | 1.219 | ran |
+| 16 | tt | 1.8 | 27 | typical | 14.03 | 1.882 | 0.266 | 9.627 | 1.874 | 0.3452 | 2.275 | -1.954 | ran |
+| 17 | tt | 1.8 | 27 | typical | 12.65 | 1.967 | 0.4389 | 9.623 | 1.962 | 0.4601 | -0.8115 | 1.032 | ran |
+| 18 | tt | 1.8 | 27 | typical | 13.49 | 1.914 | -0.1966 | 9.645 | 1.903 | -0.08575 | 0.1242 | -0.01466 | ran |
+| 19 | tt | 1.8 | 27 | typical | 12.6 | 2.015 | -0.04473 | 9.76 | 1.997 | 0.06527 | 1.985 | 1.757 | ran |
+| 20 | tt | 1.8 | 27 | typical | 13.43 | 2.025 | -0.0938 | 9.692 | 2.006 | 0.007551 | 2.192 | 0.5605 | ran |
 
 Spread over the ac mismatch samples:
 
 | Figure | Samples | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|---|
-| f0_hz | 20 | 12.47 | 14.05 | 13.17 | 0.487 |
-| q | 20 | 1.804 | 2.196 | 1.994 | 0.105 |
-| gain_db | 20 | -0.593 | 0.5773 | -0.05052 | 0.302 |
-| f0_ratio | 20 | 9.563 | 9.798 | 9.675 | 0.074 |
-| q_r1 | 20 | 1.82 | 2.157 | 1.984 | 0.094 |
-| gain_r1_db | 20 | -0.4342 | 0.6311 | 0.05904 | 0.283 |
-| offset_bp_mv | 20 | -1.193 | 3.538 | 0.7436 | 1.41 |
-| offset_lp_mv | 20 | -5.085 | 3.659 | 0.3895 | 2.2 |
+| f0_hz | 20 | 12.27 | 14.03 | 13.16 | 0.526 |
+| q | 20 | 1.81 | 2.225 | 1.992 | 0.0992 |
+| gain_db | 20 | -0.3582 | 0.4389 | -0.01364 | 0.231 |
+| f0_ratio | 20 | 9.577 | 9.834 | 9.686 | 0.0682 |
+| q_r1 | 20 | 1.822 | 2.195 | 1.982 | 0.0909 |
+| gain_r1_db | 20 | -0.2361 | 0.4601 | 0.08516 | 0.207 |
+| offset_bp_mv | 20 | -1.864 | 2.473 | 0.7721 | 1.24 |
+| offset_lp_mv | 20 | -4.634 | 3.408 | -0.04817 | 1.93 |
 
 ## Rows as signoff judged them, mismatch run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 13.21 | Hz | tt | 13.21 | 13.21 | met on the schematic |
-| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.6672 |  | tt | 9.6672 | 9.6672 | met on the schematic |
-| band-pass Q | at least 1.6, at most 2.4 | 1.9976 |  | tt | 1.9976 | 1.9976 | met on the schematic |
-| band-pass gain at f0 | at least -1, at most 1 | -0.063652 | dB | tt | -0.063652 | -0.063652 | met on the schematic |
-| band-pass f0 over mismatch | at least 9.1, at most 16.9 | 14.051 | Hz | tt sample 4 | 12.472 | 14.051 | met on the schematic |
-| RANGE ratio over mismatch | at least 9, at most 11 | 9.5627 |  | tt sample 4 | 9.5627 | 9.798 | met on the schematic |
-| Q over mismatch | at least 1.6, at most 2.4 | 2.1959 |  | tt sample 3 | 1.8041 | 2.1959 | met on the schematic |
-| band-pass gain at f0 over mismatch | at least -1, at most 1 | -0.59297 | dB | tt sample 6 | -0.59297 | 0.5773 | met on the schematic |
-| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.0096195 | mV | tt | -0.0096195 | -0.0096195 | met on the schematic (stretch) |
-| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.0068334 | mV | tt | -0.0068334 | -0.0068334 | met on the schematic (stretch) |
-| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.1307 |  | tt | 3.1307 | 3.1307 | met on the schematic (stretch) |
-| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1588 |  | tt | 1.1588 | 1.1588 | met on the schematic (stretch) |
+| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 13.201 | Hz | tt | 13.201 | 13.201 | met on the schematic |
+| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.6692 |  | tt | 9.6692 | 9.6692 | met on the schematic |
+| band-pass Q | at least 1.6, at most 2.4 | 1.998 |  | tt | 1.998 | 1.998 | met on the schematic |
+| band-pass gain at f0 | at least -1, at most 1 | -0.063468 | dB | tt | -0.063468 | -0.063468 | met on the schematic |
+| band-pass f0 over mismatch | at least 9.1, at most 16.9 | 14.027 | Hz | tt sample 16 | 12.269 | 14.027 | met on the schematic |
+| RANGE ratio over mismatch | at least 9, at most 11 | 9.5766 |  | tt sample 4 | 9.5766 | 9.8341 | met on the schematic |
+| Q over mismatch | at least 1.6, at most 2.4 | 2.2252 |  | tt sample 6 | 1.8104 | 2.2252 | met on the schematic |
+| band-pass gain at f0 over mismatch | at least -1, at most 1 | 0.43887 | dB | tt sample 17 | -0.35816 | 0.43887 | met on the schematic |
+| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.010885 | mV | tt | -0.010885 | -0.010885 | met on the schematic (stretch) |
+| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.0087183 | mV | tt | -0.0087183 | -0.0087183 | met on the schematic (stretch) |
+| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.1315 |  | tt | 3.1315 | 3.1315 | met on the schematic (stretch) |
+| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1589 |  | tt | 1.1589 | 1.1589 | met on the schematic (stretch) |
 | Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9858 |  | tt | 1.9858 | 1.9858 | met on the schematic (stretch) |
-| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.039804 | dB | tt | 0.039804 | 0.039804 | met on the schematic (stretch) |
-| sigma(f0)/f0 over mismatch | at most 0.02 | 0.036968 |  | tt, sigma/mean of 20 samples | 0.036968 | 0.036968 | missed on the schematic (stretch) |
-| sigma(Q)/Q over mismatch | at most 0.03 | 0.052492 |  | tt, sigma/mean of 20 samples | 0.052492 | 0.052492 | missed on the schematic (stretch) |
-| sigma of the band-pass gain over mismatch | at most 0.2 | 0.3019 | dB | tt, sigma of 20 samples | 0.3019 | 0.3019 | missed on the schematic (stretch) |
-| sigma(f0 ratio)/f0 ratio over mismatch | at most 0.02 | 0.0076516 |  | tt, sigma/mean of 20 samples | 0.0076516 | 0.0076516 | met on the schematic (stretch) |
+| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.039715 | dB | tt | 0.039715 | 0.039715 | met on the schematic (stretch) |
+| sigma(f0)/f0 over mismatch | at most 0.02 | 0.03999 |  | tt, sigma/mean of 20 samples | 0.03999 | 0.03999 | missed on the schematic (stretch) |
+| sigma(Q)/Q over mismatch | at most 0.03 | 0.049782 |  | tt, sigma/mean of 20 samples | 0.049782 | 0.049782 | missed on the schematic (stretch) |
+| sigma of the band-pass gain over mismatch | at most 0.2 | 0.23107 | dB | tt, sigma of 20 samples | 0.23107 | 0.23107 | missed on the schematic (stretch) |
+| sigma(f0 ratio)/f0 ratio over mismatch | at most 0.02 | 0.0070367 |  | tt, sigma/mean of 20 samples | 0.0070367 | 0.0070367 | met on the schematic (stretch) |
 
 ## twotone_sweep, levels run
 
@@ -155,15 +155,15 @@ The level m is the two-tone signal's rms over I0, the PTAT reference at the run'
 
 | m | IMD3 (%), ff_hot | IMD2 (%), ff_hot | SNR (dB), ff_hot | IMD3 (%), ss_cold | IMD2 (%), ss_cold | SNR (dB), ss_cold | IMD3 (%), tt | IMD2 (%), tt | SNR (dB), tt |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.10 | 0.007151 | 0.1795 | 33 | 0.01876 | 0.1037 | 35.8 | 0.01439 | 0.1388 | 34.81 |
-| 0.20 | 0.02631 | 0.3513 | 39.03 | 0.07026 | 0.2019 | 41.82 | 0.05424 | 0.2701 | 40.84 |
-| 0.30 | 0.05328 | 0.5109 | 42.55 | 0.1444 | 0.2909 | 45.35 | 0.1115 | 0.3894 | 44.37 |
-| 0.47 | 0.1063 | 0.7445 | 46.46 | 0.2893 | 0.418 | 49.27 | 0.224 | 0.5579 | 48.29 |
-| 0.60 | 0.1454 | 0.8901 | 48.59 | 0.3955 | 0.497 | 51.4 | 0.3071 | 0.6594 | 50.42 |
-| 0.80 | 0.2036 | 1.066 | 51.1 | 0.5327 | 0.5956 | 53.91 | 0.4166 | 0.779 | 52.94 |
-| 1.00 | 0.2695 | 1.196 | 53.05 | 0.6357 | 0.6747 | 55.85 | 0.5024 | 0.8671 | 54.89 |
-| 1.20 | 0.3521 | 1.294 | 54.64 | 0.7158 | 0.7405 | 57.44 | 0.5683 | 0.9342 | 56.48 |
-| 1.40 | 0.4525 | 1.37 | 55.99 | 0.8139 | 0.7963 | 58.77 | 0.6187 | 0.9871 | 57.83 |
+| 0.10 | 0.007868 | 0.1811 | 33.38 | 0.01868 | 0.1037 | 35.8 | 0.01457 | 0.1387 | 34.83 |
+| 0.20 | 0.02935 | 0.3544 | 39.4 | 0.07031 | 0.2018 | 41.82 | 0.05445 | 0.2703 | 40.85 |
+| 0.30 | 0.05929 | 0.5145 | 42.93 | 0.1444 | 0.2909 | 45.36 | 0.1119 | 0.3896 | 44.39 |
+| 0.47 | 0.1185 | 0.7473 | 46.84 | 0.2893 | 0.418 | 49.27 | 0.2248 | 0.5582 | 48.3 |
+| 0.60 | 0.1636 | 0.8914 | 48.97 | 0.3955 | 0.4971 | 51.4 | 0.3081 | 0.6597 | 50.44 |
+| 0.80 | 0.234 | 1.064 | 51.48 | 0.5328 | 0.5957 | 53.91 | 0.4179 | 0.7794 | 52.95 |
+| 1.00 | 0.3158 | 1.192 | 53.43 | 0.6357 | 0.6749 | 55.85 | 0.5037 | 0.8676 | 54.91 |
+| 1.20 | 0.4158 | 1.29 | 55.03 | 0.716 | 0.7406 | 57.44 | 0.5696 | 0.9349 | 56.5 |
+| 1.40 | 0.5337 | 1.366 | 56.38 | 0.8142 | 0.7965 | 58.77 | 0.62 | 0.9879 | 57.84 |
 
 ## Rows as signoff judged them, levels run
 

@@ -9,7 +9,7 @@ The runs were these commands, from the project's root, on the netlists named:
 | filter | `signoff sim build/crossings/rutin.toml bias loopstep ac --corner ss_cold,ff_low_supply,ss_passives_low,ff_passives_high --samples 0 -j 2 --out build/crossings/filter` | extracted, schematic |
 | integrator | `signoff sim build/crossings/integrator.toml integrator --corner ss_cold,ff_low_supply,ss_passives_low,ff_passives_high --samples 0 -j 2 --out build/crossings/integrator` | extracted |
 
-The run ended at 2026-12-23 12:17 UTC, and took 2.2 minutes on two cores.
+The run ended at 2026-12-24 19:19 UTC, and took 2.2 minutes on two cores.
 
 A run that stopped shows its first error in the Run column and the figures it printed before it stopped.
 
@@ -17,65 +17,65 @@ A run that stopped shows its first error in the Run column and the figures it pr
 
 | Process | Supply (V) | Temp (C) | Passives | f0 (Hz) | Q | gain (dB) | f0 ratio | Q, RANGE=1 | gain, RANGE=1 (dB) | BP offset (mV) | LP offset (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 14.71 | 2.045 | -0.07937 | 9.816 | 2.017 | 0.1228 | -0.0002928 | 0.01932 | ran |
-| ff | 1.98 | 70 | high | 11.74 | 2.003 | -0.2686 | 9.815 | 1.973 | -0.08038 | 0.01832 | 0.03789 | ran |
-| ss | 1.62 | 0 | high | 11.8 | 1.979 | -0.134 | 9.585 | 1.959 | -0.05091 | -0.02743 | -0.03152 | ran |
-| ss | 1.62 | 0 | low | 14.84 | 2.021 | 0.06517 | 9.583 | 2.002 | 0.1553 | -0.02743 | -0.03152 | ran |
+| ff | 1.62 | 70 | low | 14.49 | 2.052 | -0.07977 | 9.857 | 2.018 | 0.1228 | -0.02613 | -0.0195 | ran |
+| ff | 1.98 | 70 | high | 11.56 | 2.009 | -0.2693 | 9.856 | 1.974 | -0.08036 | -0.007356 | -0.000704 | ran |
+| ss | 1.62 | 0 | high | 11.8 | 1.979 | -0.134 | 9.585 | 1.959 | -0.05088 | -0.0276 | -0.03176 | ran |
+| ss | 1.62 | 0 | low | 14.83 | 2.022 | 0.06523 | 9.583 | 2.002 | 0.1553 | -0.0276 | -0.03176 | ran |
 
 ## bias, filter run
 
 | Process | Supply (V) | Temp (C) | Passives | vq (V) | I0 ratio | vdd - vbp, RANGE=1 (V) | pre (ms) | vbn ring (%) | vbp ring (%) | vkn ring (%) | vkp ring (%) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 0.3358 | 9.848 | 0.6375 | 26.34 | 0.2338 | -0.002304 | 0.4312 | 10.71 | ran |
-| ff | 1.98 | 70 | high | 0.3361 | 9.848 | 0.9969 | 36.86 | 0 | 0 | -0.001672 | 4.322 | ran |
-| ss | 1.62 | 0 | high | 0.4379 | 10.03 | 0.3777 | 46.18 | 2.61 | 0 | 0.4801 | 3.96 | ran |
-| ss | 1.62 | 0 | low | 0.4379 | 10.03 | 0.3777 | 40.65 | 91.12 | -0.04141 | 83.43 | 3.865 | ran |
+| ff | 1.62 | 70 | low | 0.3352 | 9.873 | 0.6385 | 19.12 | 1.654 | -0.01074 | 0.5228 | 10.8 | ran |
+| ff | 1.98 | 70 | high | 0.3356 | 9.873 | 0.9979 | 1.125 | 0.265 | 0 | 0.02507 | 4.563 | ran |
+| ss | 1.62 | 0 | high | 0.4379 | 10.04 | 0.3777 | 60.27 | 0 | 0 | 0 | 2.324 | ran |
+| ss | 1.62 | 0 | low | 0.4379 | 10.04 | 0.3777 | 67.92 | 47.38 | 0 | 0.8591 | 8.674 | ran |
 
 ## loopstep, filter run
 
 | Process | Supply (V) | Temp (C) | Passives | compressor, 0.05 pF (%) | compressor, 10 pF (%) | summer, 0.05 pF (%) | summer, 10 pF (%) | Run |
 |---|---|---|---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 3.96 | 0.4984 | 3.157 | 0.425 | ran |
-| ff | 1.98 | 70 | high | 4.061 | 0.8111 | 3.47 | 0.7167 | ran |
-| ss | 1.62 | 0 | high | 4.057 | 0.777 | 3.466 | 0.6816 | ran |
-| ss | 1.62 | 0 | low | 3.94 | 0.458 | 3.141 | 0.3895 | ran |
+| ff | 1.62 | 70 | low | 4.003 | 0.5099 | 3.2 | 0.4351 | ran |
+| ff | 1.98 | 70 | high | 4.108 | 0.8316 | 3.52 | 0.7396 | ran |
+| ss | 1.62 | 0 | high | 4.064 | 0.7815 | 3.475 | 0.6872 | ran |
+| ss | 1.62 | 0 | low | 3.946 | 0.4594 | 3.144 | 0.3873 | ran |
 
 ## Rows as signoff judged them, filter run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 14.835 | Hz | ss_passives_low | 11.738 | 14.835 | met on the schematic |
-| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.5831 |  | ss_passives_low | 9.5831 | 9.8158 | met on the schematic |
-| band-pass Q | at least 1.6, at most 2.4 | 2.045 |  | ff_low_supply | 1.9788 | 2.045 | met on the schematic |
-| band-pass gain at f0 | at least -1, at most 1 | -0.26858 | dB | ff_passives_high | -0.26858 | 0.065173 | met on the schematic |
-| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.027432 | mV | ss_cold | -0.027432 | 0.018323 | met on the schematic (stretch) |
-| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | 0.037894 | mV | ff_passives_high | -0.031522 | 0.037894 | met on the schematic (stretch) |
-| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.2764 |  | ff_low_supply | 3.0836 | 3.2764 | met on the schematic (stretch) |
-| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1536 |  | ss_cold | 1.1536 | 1.167 | met on the schematic (stretch) |
-| compressor node step overshoot, 0.05 pF source | at most 15 | 4.0612 | % | ff_passives_high | 3.9401 | 4.0612 | met on the schematic (stretch) |
-| compressor node step overshoot, 10 pF source | at most 15 | 0.81109 | % | ff_passives_high | 0.45804 | 0.81109 | met on the schematic (stretch) |
-| summer node step overshoot, 0.05 pF source | at most 15 | 3.4696 | % | ff_passives_high | 3.1414 | 3.4696 | met on the schematic (stretch) |
-| summer node step overshoot, 10 pF source | at most 15 | 0.71669 | % | ff_passives_high | 0.38949 | 0.71669 | met on the schematic (stretch) |
-| pre falls after the bias lines settle and the integrators charge, within the start-up budget | at least 15, at most 60 | 26.337 | ms | ff_low_supply | 26.337 | 46.176 | met on the schematic (stretch) |
-| vdd - vbp at RANGE=1 | at least 0.2 | 0.37767 | V | ss_cold | 0.37767 | 0.99693 | met on the schematic (stretch) |
-| vbn follower rebound after a load step | at most 20 | 91.121 | % | ss_passives_low | 0 | 91.121 | missed on the schematic (stretch) |
-| vbp follower rebound after a load step | at most 20 | 0 | % | ss_cold | -0.041415 | 0 | met on the schematic (stretch) |
-| vkn follower rebound after a load step | at most 20 | 83.425 | % | ss_passives_low | -0.0016725 | 83.425 | missed on the schematic (stretch) |
-| vkp follower rebound after a load step | at most 20 | 10.714 | % | ff_low_supply | 3.8646 | 10.714 | met on the schematic (stretch) |
-| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9586 |  | ss_cold | 1.9586 | 2.0173 | met on the schematic (stretch) |
-| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.15531 | dB | ss_passives_low | -0.080378 | 0.15531 | met on the schematic (stretch) |
+| band-pass f0, with the extracted integrator | at least 9.1, at most 16.9 | 14.834 | Hz | ss_passives_low | 11.563 | 14.834 | met on the schematic |
+| f0 at RANGE=1 over f0 at RANGE=0 | at least 9, at most 11 | 9.5835 |  | ss_passives_low | 9.5835 | 9.8566 | met on the schematic |
+| band-pass Q | at least 1.6, at most 2.4 | 2.0518 |  | ff_low_supply | 1.9788 | 2.0518 | met on the schematic |
+| band-pass gain at f0 | at least -1, at most 1 | -0.26934 | dB | ff_passives_high | -0.26934 | 0.065227 | met on the schematic |
+| band-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.027597 | mV | ss_cold | -0.027597 | -0.0073564 | met on the schematic (stretch) |
+| low-pass integrator's offset from vq at the operating point | at least -10, at most 10 | -0.031762 | mV | ss_cold | -0.031762 | -0.000704 | met on the schematic (stretch) |
+| Q at K code 1 (Q = 3), every k branch checked with code 2 and 4 | at least 2.4, at most 3.6 | 3.2998 |  | ff_low_supply | 3.0837 | 3.2998 | met on the schematic (stretch) |
+| Q at K code 4 (Q = 1.2) | at least 0.96, at most 1.44 | 1.1536 |  | ss_cold | 1.1536 | 1.1677 | met on the schematic (stretch) |
+| compressor node step overshoot, 0.05 pF source | at most 15 | 4.1079 | % | ff_passives_high | 3.9459 | 4.1079 | met on the schematic (stretch) |
+| compressor node step overshoot, 10 pF source | at most 15 | 0.83164 | % | ff_passives_high | 0.45937 | 0.83164 | met on the schematic (stretch) |
+| summer node step overshoot, 0.05 pF source | at most 15 | 3.5203 | % | ff_passives_high | 3.1445 | 3.5203 | met on the schematic (stretch) |
+| summer node step overshoot, 10 pF source | at most 15 | 0.73965 | % | ff_passives_high | 0.3873 | 0.73965 | met on the schematic (stretch) |
+| pre falls after the bias lines settle and the integrators charge, within the start-up budget | at least 15, at most 60 | 1.1246 | ms | ff_passives_high | 1.1246 | 67.923 | missed on the schematic (stretch) |
+| vdd - vbp at RANGE=1 | at least 0.2 | 0.37767 | V | ss_cold | 0.37767 | 0.9979 | met on the schematic (stretch) |
+| vbn follower rebound after a load step | at most 20 | 47.38 | % | ss_passives_low | 0 | 47.38 | missed on the schematic (stretch) |
+| vbp follower rebound after a load step | at most 20 | 0 | % | ss_cold | -0.010739 | 0 | met on the schematic (stretch) |
+| vkn follower rebound after a load step | at most 20 | 0.85911 | % | ss_passives_low | 0 | 0.85911 | met on the schematic (stretch) |
+| vkp follower rebound after a load step | at most 20 | 10.801 | % | ff_low_supply | 2.3237 | 10.801 | met on the schematic (stretch) |
+| Q at RANGE=1 | at least 1.6, at most 2.4 | 1.9586 |  | ss_cold | 1.9586 | 2.0181 | met on the schematic (stretch) |
+| band-pass gain at f0, RANGE=1 | at least -1, at most 1 | 0.15535 | dB | ss_passives_low | -0.080363 | 0.15535 | met on the schematic (stretch) |
 
 ## integrator, integrator run
 
 | Process | Supply (V) | Temp (C) | Passives | fu_hz | Run |
 |---|---|---|---|---|---|
-| ff | 1.62 | 70 | low | 14.79 | ran |
-| ff | 1.98 | 70 | high | 11.8 | ran |
+| ff | 1.62 | 70 | low | 14.57 | ran |
+| ff | 1.98 | 70 | high | 11.63 | ran |
 | ss | 1.62 | 0 | high | 11.79 | ran |
-| ss | 1.62 | 0 | low | 14.83 | ran |
+| ss | 1.62 | 0 | low | 14.82 | ran |
 
 ## Rows as signoff judged them, integrator run
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| unity-gain frequency of the extracted integrator, which sets the band-pass f0 | at least 9.1, at most 16.9 | 14.826 | Hz | ss_passives_low | 11.793 | 14.826 | met |
+| unity-gain frequency of the extracted integrator, which sets the band-pass f0 | at least 9.1, at most 16.9 | 14.825 | Hz | ss_passives_low | 11.629 | 14.825 | met |

@@ -267,7 +267,7 @@ The table is gone. With the cascoded replicas each follower's loop has a well-de
 | RANGE=1 operating point not found at tt and ss_cold | the two long nfet range switches (0.6/20) sat a body-raised threshold below pm and barely conducted on Newton's path | one pfet switch from rangeb |
 | f0 ratio 3.19 at ss_cold with a plain pfet range switch (4/1) | its threshold left it nearly off at the mirror's gate level | the switch in pfet_01v8_lvt |
 
-One pair of points still fails. After the reference diode and its range copies went from 8/8 to 16/16 (section on mismatch below), the operating point at RANGE=1 was not found at tt and ss_cold at 1.98 V and 70 C (make corners), while it converged there with either that change or the leakage replica alone (scratch copies of the corner run's deck). It stands in the pending list under corners.
+After the reference diode and its range copies went from 8/8 to 16/16 (section on mismatch below), the operating point at RANGE=1 was not found at tt and ss_cold at 1.98 V and 70 C (make corners), while it converged there with either that change or the leakage replica alone (scratch copies of the corner run's deck). On the design with the en pin every point of the corner sweep converges again (make corners), so the pair is no longer listed.
 
 ## Range ratio above 11 at ff_hot
 
@@ -313,12 +313,12 @@ The denominator mirrors' upper devices (32/1) are still drawn as four 8 um finge
 
 | Crossing | f0 | Q | Gain | f0 ratio | Q, RANGE=1 | vdd - vbp, RANGE=1 | Worst line rebound | Worst step overshoot | Integrator unity gain |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 0 C, passives high | 11.80 Hz | 1.98 | -0.13 dB | 9.59 | 1.96 | 0.38 V | 3.96% | 4.06% | 11.79 Hz |
-| ff, 1.62 V, 70 C, passives low | 14.71 Hz | 2.05 | -0.08 dB | 9.82 | 2.02 | 0.64 V | 10.7% | 3.96% | 14.79 Hz |
-| ss, 1.62 V, 0 C, passives low | 14.84 Hz | 2.02 | +0.07 dB | 9.58 | 2.00 | 0.38 V | 91.1% | 3.94% | 14.83 Hz |
-| ff, 1.98 V, 70 C, passives high | 11.74 Hz | 2.00 | -0.27 dB | 9.82 | 1.97 | 1.00 V | 4.32% | 4.06% | 11.80 Hz |
+| ss, 1.62 V, 0 C, passives high | 11.80 Hz | 1.98 | -0.13 dB | 9.59 | 1.96 | 0.38 V | 2.32% | 4.06% | 11.79 Hz |
+| ff, 1.62 V, 70 C, passives low | 14.49 Hz | 2.05 | -0.08 dB | 9.86 | 2.02 | 0.64 V | 10.8% | 4.00% | 14.57 Hz |
+| ss, 1.62 V, 0 C, passives low | 14.83 Hz | 2.02 | +0.07 dB | 9.58 | 2.00 | 0.38 V | 47.4% | 3.95% | 14.82 Hz |
+| ff, 1.98 V, 70 C, passives high | 11.56 Hz | 2.01 | -0.27 dB | 9.86 | 1.97 | 1.00 V | 4.56% | 4.11% | 11.63 Hz |
 
-One block misses a row there. At ss, 1.62 V, 0 C with the passives low the vbn and vkn followers rebound by 91 and 83% after a load step, against 20%: their compensation capacitors are MIM devices on dn and dk, which shrink with the passives while the followers' loop gain is highest at ss and cold. It is not mended and stands in the pending list under crossings. The first crossing run also missed the rebound rows at ss_cold, because the bias bench stepped its loads at 42 ms while pre, slower with the 16/16 reference diode, fell at 44 to 51 ms. The bench now steps its loads from 66 ms, after the 60 ms bound on pre.
+Two rows miss there. At ss, 1.62 V, 0 C with the passives low the vbn follower rebounds by 47% after a load step, against 20%: its compensation capacitor is a MIM device on dn, which shrinks with the passives while the follower's loop gain is highest at ss and cold. The release of pre misses its bounds of 15 to 60 ms at two crossings, 67.9 ms at ss with the passives low and 1.1 ms at ff, 1.98 V, 70 C with the passives high, where the timer is discharged from nd as at ff_hot. Neither is mended, and both stand in the pending list under crossings. The first crossing run also missed the rebound rows at ss_cold, because the bias bench stepped its loads at 42 ms while pre, slower with the 16/16 reference diode, fell at 44 to 51 ms. The bench now steps its loads from 66 ms, after the 60 ms bound on pre.
 
 ## Leakage at the 5 Hz setting
 
@@ -428,3 +428,38 @@ A level-sensitive change detector replaced the edge-kicked one-shot on a branch 
 With the edge-kicked one-shot, which this landing keeps, the enable bench gives 296, 345 and 263 ms after en rises and 0.19, 0.049 and 4.13 nW with en low at tt, ss_cold and ff_hot.
 
 The edge-rate run at tt took 2 minutes of transient. The whole sign-off run then failed: the filter's operating point was not found in the ac bench at ff_hot at K code 1 (the first two codes converged, and source stepping failed as well), in the ac5 bench at ss_cold at 70 C, and in 3 of the 20 mismatch samples, where the previous one-shot converges everywhere. There was no time left in that landing to find which of the detector's nodes Newton could not settle, so the detector and the restore were taken out again and the edge-kicked one-shot is back; its edge-rate and mode-edge rows are pending. The detector's design stays in the history of the repository. The same sign-off run found the lines bench's unloaded bias block without the en pin, fixed since.
+
+
+## Divider followers losing damping as their current grows
+
+Each quadrant of rutin_muldiv holds its source node (sa, sb) one gate-source drop below its numerator node with a flipped follower: xa4 carries the copy of i2 from xat into da, and xaf, whose gate is da, sinks the rest from sa. That is a feedback loop of two nodes with its high impedance on da, and the filter's states push i2 to tens of nA in a supply ramp, an overload or a RANGE edge. The muldiv bench drives the block under the real bias block at RANGE=0 and code 2 with i1 = ±0.9·i2 from current sources (0.5 pF on each pin), injects an ac current into sa or sb and reads the pole pair's Q from the phase slope at the impedance peak, Q = -(1/2)·dφ/d ln f, which is negative for a right-half-plane pair. At rest both quadrants are read at both signs of i1, above rest only the quadrant that carries i1, since the other one is cut off. The row bounds Q at 1.0, which a two-pole loop reaches at 52 degrees of phase margin.
+
+| i2 | Block alone, tt | With the drawn core's wiring |
+|---|---|---|
+| 2 I0 (rest) | 1.88 to 2.11 | 1.04 to 1.19 |
+| 60 I0 | 16.7 and 19.3 | 2.76 to 3.16 |
+| 600 I0 | -15.9 and -14.3, a right-half-plane pair | 3.51 to 4.80 |
+
+The first column is a test copy of the bench without its wiring capacitors, the second the bench at tt, ss_cold and ff_hot with the drawn core's wiring, 23 and 21 fF on sa and sb and 61 fF on da and db (sign-off run, schematic block). The row is not met, and the circuit is as it was: three attempts damped the loops but made a listed miss worse, as the next table shows.
+
+Test copies of the block alone at tt (not in CI) found the cause. Holding one node at a time by 1 kF at 600 I0 (i1, i2, x2, ba, the mirror's cascode node am, vbn and vbp) left the pair where it was, so it belongs to sa and da alone. A two-node model of that loop gives Q² = (g_mf/g_s4)·(C_sa/C_da), which does not depend on the current, so the rise with current comes from what the model leaves out, the devices' own charge. Sizing xaf pointed the same way: at 1/2 um, faster and with less gate on da, the pair was in the right half-plane already at 60 I0, and larger gates on da helped. A capacitor from da to sa (0.2 pF) gave 1.7 to 2.5, and 0.5 pF on sa made the pair worse. The loop needs its dominant pole on da. Ideal capacitors on da and db gave, at tt with no wiring:
+
+| Capacitor on da and db | Rest | 60 I0 | 600 I0 |
+|---|---|---|---|
+| 0.2 pF | 0.69 and 0.84 | 1.24 and 1.34 | 1.41 and 1.56 |
+| 0.3 pF | 0.61 and 0.88 | 0.96 and 1.04 | 1.07 and 1.16 |
+| 0.5 pF | 0.58 and 0.86 | 0.71 and 0.76 | 0.77 and 0.82 |
+| 1 pF | 0.37 and 0.68 | 0.49 and 0.50 | 0.51 and 0.53 |
+
+Every damping that meets the row moves the impedance peak at rest from about 14 kHz to 2 to 4 kHz. Each attempt was drawn and extracted, attempt 1 also through the core's own sign-off (DRC clean, LVS matched), and run through the muldiv bench and the mode-edge bench at tt (`signoff sim`, extracted integrator):
+
+| Attempt | Largest Q | Mode edges at tt |
+|---|---|---|
+| before | 4.53 at tt, 4.80 at ff_hot | every edge settles, worst 448.6 ms (code 5 to 0), RANGE 0 to 1 in 51.6 ms |
+| 1: a 15.5 um cap_mim_m3_1 unit, about 0.5 pF, on da and db | 0.87 at tt, ss_cold and ff_hot | RANGE 0 to 1 never settles; the run stops on the 2 uA supply guard |
+| 2: xaf and xbf at 1/16 um and a 12 um unit, about 0.3 pF | 0.95 at tt | RANGE 0 to 1 never settles; code 5 to 0 in 477.6 ms |
+| 3: xaf and xbf at 16/20 um, their gates as the capacitor | 0.90 at tt | RANGE 0 to 1 never settles; code 5 to 0 in 457.1 ms |
+
+After a RANGE edge the filter restarts three decades of sinh from rest (design review, case 39). Before the change the loop swings for about 25 ms, with the supply at up to 1.6 uA, vbn moving between 0.08 and 0.67 V and the cut-off quadrants' da and db going to vdd, and then dies away; with any of the three attempts the same swing grows instead. With attempt 1 the run still grew past 10 uA at 34.7 ms with the guard raised to 10 uA, and it stopped the same way with reltol halved, while the design before the change settled with reltol halved (51.3 ms) and with trtol = 3 (48.4 ms) (test copies of the mode-edge bench). On the schematic integrator attempt 1 settled (RANGE 0 to 1 in 41.5 ms), so the margin is small either way. With attempt 1 the start-up at tt settled in 160.7 ms. With attempt 1 two benches needed other simulator settings as well: the start-up at ff_hot stalled at pre's falling edge at chgtol = 1e-20, and the lines bench lost its RANGE=1 operating point at ss_cold, which each bias block alone still found and noopiter found for both. Since each attempt turns the mode-edge row's tt point from settled to not settled, all three are left out. The damped followers belong with the fast restore on RANGE edges (cases 37 and 39), which takes the loop out of that swing, and the row stays pending with its best figure until then.
+
+In the whole filter the followers ring in every supply ramp. A copy of the start-up bench that also records the supply current and vbp ran at ss, 1.98 V and 0 C with the passives high (`--corner ss_cold --at vdd=1.98`, extracted integrator, not in CI): between 2.6 and 4.6 ms after the ramp vbp reversed its direction 2,058 times and ngspice took 267,353 steps, a run of about 30 minutes, against 11 reversals, 3,431 steps and 4 minutes with attempt 1. The outputs settled in 212.8 ms, and 170.7 ms with attempt 1. At tt the start-up bench stopped 4.52 ms after the ramp with "timestep too small" at en's source in that episode, at chgtol = 1e-20. The bench now sets chgtol = 1e-16, as the benches with pin edges do. ngspice then steps through the ringing, the start-up at tt settles in 188.1 ms, and ss_cold and ff_hot give 215.55 and 247.52 ms against 215.55 and 247.51 ms at 1e-20 (signoff sim, extracted integrator).
