@@ -120,6 +120,13 @@ def compliance(values):
     return low, high
 
 
+def in_words(corners):
+    """Corner names as a sentence lists them, the locked corners first and in their own order."""
+    order = ["tt", "ss_cold", "ff_hot"]
+    names = sorted(corners, key=lambda name: (order.index(name) if name in order else len(order), name))
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def compliance_runs(folder):
     """{corner: {pin_low_v, pin_high_v}} of a compliance run folder."""
     found = {}
@@ -191,6 +198,7 @@ def build(options):
     pins = compliance_runs(options.compliance)
     top_hz, top = top_of_band(options.compliance.parent)
     low, high = compliance(pins)
+    corners = in_words(pins)
     scale = full_scale()
     for name, _ in CURVES:
         if not (ROOT / "doc" / name).is_file():
@@ -226,10 +234,11 @@ def build(options):
         "| iref | current input, drawn from vdd | 58 to 400 pA at 27 C | PTAT reference, 150 pA at 27 C for 13 Hz |",
         "| range | static CMOS level | 0 or vdd | 0: I0 = iref, 1: I0 = 10 iref |",
         "| k2 k1 k0 | static CMOS level | 0 or vdd | K = (k+1)/6, code 2 gives Q = 2 |",
-        f"| ilp ihp ibp inotch iap | current outputs | {low:.2f} to {high:.2f} V | into a next stage held near vdd/2 |",
+        f"| ilp ihp ibp inotch iap | current outputs | {low:.2f} to {high:.2f} V at {corners} | into a next stage held near vdd/2 |",
         "",
         f"The output range is where the low-pass output stays within 1% of its current at vdd/2 with a dc input of I0, "
-        f"the narrowest over {', '.join(pins)} (bench/compliance.sp, transistors with the extracted integrator). "
+        f"the narrowest over {corners} (bench/compliance.sp, transistors with the extracted integrator). "
+        "At a 1.62 V supply and 70 C the 1.51 V end fails. "
         "Every output has the same cascoded expander.",
         "",
         "## Supply, reference and full scale",

@@ -51,8 +51,10 @@ def test_datasheet_quotes_the_run(tmp_path):
     assert "| band-pass f0, with the extracted integrator (f0) | at least 9.1, at most 16.9 | 11.402 Hz | ss_cold | 11.402 to 12.953 Hz | extracted integrator, other blocks schematic |" in text
     assert "| model f0 against the transistors, same corner (model_f0) | at most 5 | 2.0817 % | ff_hot |" in text
     assert "model, against the whole filter" in text
-    # the narrowest output range over the corners, either order of the runs
-    assert "| ilp ihp ibp inotch iap | current outputs | 0.44 to 1.51 V |" in text
+    # the narrowest output range over the corners, either order of the runs, named in the corners' own order
+    assert "| ilp ihp ibp inotch iap | current outputs | 0.44 to 1.51 V at tt and ss_cold |" in text
+    assert "the narrowest over tt and ss_cold" in text
+    assert "At a 1.62 V supply and 70 C the 1.51 V end fails." in text
     assert "IMD3 is 5 to 10 times and its IMD2 2.0 to 3.0 times below" in text
     assert "150 pA rms" in text
     assert "sits at 13.0 Hz at tt with Q near 2, for 24.8 nW" in text
